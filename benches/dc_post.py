@@ -1,0 +1,156 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# dc_post.py  mean code, power and swings of the dc testbench
+# ==============================================================================
+"""Reads the waveform table that benches/dc.sp writes and prints its figures.
+
+The table has one time column and one column a vector, with the vector names in
+its first line (ngspice wrdata with wr_singlescale and wr_vecnames).
+"""
+
+import os
+import re
+import sys
+
+import numpy as np
+
+BITS = 7
+DATA_FILE = "dc.dat"
+DECK_FILE = "run.sp"
+
+
+class BenchError(Exception):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Inputs
+# ------------------------------------------------------------------------------
+
+def read_params(deck_text):
+    params = {}
+    for line in deck_text.splitlines():
+        if not line.lower().startswith(".param"):
+            continue
+        for name, value in re.findall(r"(\w+)\s*=\s*([-+0-9.eE]+[a-zA-Z]*)", line[6:]):
+            params[name.lower()] = spice_number(value)
+    return params
+
+
+def spice_number(text):
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+    match = re.fullmatch(r"([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)(meg|[fpnumkg])?[a-zA-Z]*", text.strip().lower())
+    if not match:
+        raise BenchError(f"not a number: {text!r}")
+    return float(match.group(1)) * scale.get(match.group(2), 1.0)
+
+
+def read_table(text):
+    lines = [line for line in text.splitlines() if line.strip()]
+    if len(lines) < 3:
+        raise BenchError("waveform table is empty")
+    names = [name.lower() for name in lines[0].split()]
+    try:
+        rows = np.array([[float(x) for x in line.split()] for line in lines[1:]])
+    except ValueError as error:
+        raise BenchError(f"waveform table has a line that is not numbers: {error}")
+    if rows.ndim != 2 or rows.shape[1] != len(names):
+        raise BenchError("waveform table rows do not match its header")
+    table = dict(zip(names, rows.T))
+    if "time" not in table:
+        raise BenchError("waveform table has no time column")
+    if np.any(np.diff(table["time"]) < 0):
+        raise BenchError("waveform table time is not monotonic")
+    return table
+
+
+def column(table, name):
+    if name not in table:
+        raise BenchError(f"waveform table has no column {name}")
+    return table[name]
+
+
+# ------------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------------
+
+def sample_times(params):
+    first = params["t_sample"]
+    period = params["tcycle"]
+    count = int(round(params["ncodes"]))
+    return first + period * np.arange(count)
+
+
+def codes(table, times, vdd):
+    time = column(table, "time")
+    if times[0] < time[0] or times[-1] > time[-1]:
+        raise BenchError("sampling window lies outside the simulated time")
+    ones = np.zeros(len(times), dtype=int)
+    for bit in range(BITS):
+        level = np.interp(times, time, column(table, f"v(dout{bit})"))
+        ones += (level > vdd / 2).astype(int)
+    return (2 * ones - BITS) / BITS
+
+
+def window_mean(time, values, start, stop):
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate(([start], time[inside], [stop]))
+    points = np.interp(grid, time, values)
+    return np.trapezoid(points, grid) / (stop - start)
+
+
+def power_mw(table, start, stop):
+    """Power into the macro's supply and reference pins, from pin voltage and source current."""
+    time = column(table, "time")
+    total = 0.0
+    for pin, source in (("vdd", "vdd"), ("vrefp", "vrefp_src"), ("vrefn", "vrefn_src")):
+        current = -column(table, f"i({source})")
+        total += window_mean(time, column(table, f"v({pin})") * current, start, stop)
+    return 1e3 * total
+
+
+def peak_swing(table, start, stop, positive, negative):
+    time = column(table, "time")
+    inside = (time >= start) & (time <= stop)
+    common = column(table, "v(vcm)")[inside]
+    return max(np.max(np.abs(column(table, positive)[inside] - common)),
+               np.max(np.abs(column(table, negative)[inside] - common)))
+
+
+def figures(table, params):
+    times = sample_times(params)
+    code = codes(table, times, params["vdd"])
+    mean = float(np.mean(code))
+    start, stop = times[0], times[0] + params["tcycle"] * len(times)
+    if stop > column(table, "time")[-1]:
+        raise BenchError("power window lies outside the simulated time")
+    return {
+        "mean_code": mean,
+        "error_pct": 100 * abs(mean - params["dc_input"]),
+        "power_mw": power_mw(table, start, stop),
+        "swing1_v": peak_swing(table, start, stop, "out1p", "out1n"),
+        "swing2_v": peak_swing(table, start, stop, "out2p", "out2n"),
+    }
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        with open(os.path.join(folder, DECK_FILE)) as handle:
+            params = read_params(handle.read())
+        for name in ("vdd", "dc_input", "t_sample", "tcycle", "ncodes"):
+            if name not in params:
+                raise BenchError(f"deck sets no .param {name}")
+        with open(os.path.join(folder, DATA_FILE)) as handle:
+            table = read_table(handle.read())
+        results = figures(table, params)
+    except (OSError, BenchError) as error:
+        print(f"dc_post: {error}", file=sys.stderr)
+        return 1
+    for name, value in results.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
