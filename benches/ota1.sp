@@ -22,9 +22,11 @@ RREF1  ref1   vcm1   1k                          $ ladder midpoint, source estim
 VREF2  ref2   0      {vcm_level}
 RREF2  ref2   vcm2   1k
 
-* The two 10 uA sources stand for the bias block outputs IB_OTA1 and IB_OTA2.
-IB1    vdd    ib1    10u
-IB2    vdd    ib2    10u
+VRP    vrp    0      {vrefp}
+RRP    vrp    vrefp  10                          $ reference source impedance
+VRN    vrn    0      {vrefn}
+RRN    vrn    vrefn  10
+XBIAS  vrefp  vrefn  ib1 ib2 ibq vbp vbpc vbn vbnc vbpe vbpce vbne vbnce vdd 0 bias
 
 * ------------------------------------------------------------------------------
 * Input, 100 Ohm source
