@@ -6,6 +6,7 @@ dc testbench of the whole modulator
 .include $ROOT/cells/integrator1.spice
 .include $ROOT/cells/integrator2.spice
 .include $ROOT/cells/quantizer.spice
+.include $ROOT/cells/dac_driver.spice
 .include $ROOT/cells/modulator.spice
 
 * ------------------------------------------------------------------------------
@@ -14,7 +15,7 @@ dc testbench of the whole modulator
 * The post-processor reads these as literal numbers.
 .param tcycle=25n
 .param t_clock=1.1u
-.param t_sample=3.0995u
+.param t_sample=6.0995u
 .param ncodes=128
 
 * ------------------------------------------------------------------------------
@@ -57,7 +58,7 @@ Xmod vdd 0 vrefp vrefn inp inn clk test half
 .control
 set num_threads=1
 save v(vdd) v(vrefp) v(vrefn) i(vdd) i(vrefp_src) i(vrefn_src) v(vcm) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(xmod.out1p) v(xmod.out1n) v(xmod.out2p) v(xmod.out2n)
-tran 0.1n 6.35u 0 0.2n
+tran 0.1n 9.35u 0 1n
 let out1p = v(xmod.out1p)
 let out1n = v(xmod.out1n)
 let out2p = v(xmod.out2p)

@@ -141,12 +141,8 @@ def deck(header, netlist):
         "vrefn  vrefn_s 0 {vrefn}",
         "rrefn  vrefn_s vrefn 1",
         "",
-        "* Stands for the bias block, which forces VREFP - VREFN across res_high_po",
-        "* and mirrors 10 uA into IBIAS, so the current tracks the resistors.",
-        "ebias  rtop 0 vrefp vrefn 1",
-        "xrbias rtop rbot 0 sky130_fd_pr__res_high_po w=1 l=310",
-        "vbias  rbot 0 0",
-        "fbias  vdd ibias vbias 1",
+        "* bias block, IB_QUANT into the quantizer's diode",
+        "xbiasblock vrefp vrefn ib1 ib2 ibias vbpd vbpcd vbnd vbncd vbpe vbpce vbne vbnce vdd 0 bias",
         "",
         "* clock, 40 MHz through the clock buffer's output resistance",
         "vclk   clk_s 0 pulse(0 {vdd} 2n 0.1n 0.1n 12.4n 25n)",
@@ -326,7 +322,7 @@ def environment():
     if missing:
         raise RuntimeError(f"missing {', '.join(missing)}")
     netlist = open(os.environ["SIGNOFF_NETLIST"]).read().lower()
-    for cell in ("comparator", "trim_dac", "quantizer_ladder", "quantizer_bias"):
+    for cell in ("comparator", "trim_dac", "quantizer_ladder", "quantizer_bias", "bias"):
         if f".subckt {cell} " not in netlist:
             raise RuntimeError(f"netlist has no subcircuit {cell}")
     return (os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
