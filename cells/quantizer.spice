@@ -17,29 +17,48 @@ XLAD  VREFP VREFN T5 T6 T7 VCM T9 T10 T11 VSS quantizer_ladder
 XBIAS IBIAS VBP VBPC VCM VDD VSS quantizer_bias
 CVCM  VCM VSS 50f  $ wire estimate
 
-XTI1  TESTB TEST VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ drives 36 switch gates
-XTI2  TESTB TEST VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58      $ drives 36 switch gates
+XTI1  TESTB TEST VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ drives 37 switch gates
+XTI2  TESTB TEST VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58      $ drives 37 switch gates
 
 * ------------------------------------------------------------------------------
 * Signal switches
 * ------------------------------------------------------------------------------
-* Series switches are closed while TEST is low. In TEST the tie switches must
-* also absorb the kickback of seven latches at each decision, which set their
-* size rather than the leakage of the open series switches. At ss_cold a 1.8 V NMOS has
-* 0.72 V of gate drive at mid-rail with 0.9 V of body bias, so both halves are
-* lvt and wide enough for 1 kOhm over 0.5 to 1.3 V.
+* Series switches are closed while TEST is low. In TEST the ties must absorb the
+* kickback of seven latches at each decision, which sets their size. At ss_cold
+* a 1.8 V NMOS has 0.72 V of gate drive at mid-rail with 0.9 V of body bias, so
+* both halves are lvt and wide enough for 1 kOhm over 0.5 to 1.3 V.
 
+* series PMOS gates
+* With the loop railed at 1.62 V the Rs node of INN rests 0.13 V above VDD, and
+* at 125 C an lvt PMOS with its gate on VDD then passes about 4 uA into the tie.
+* In TEST the gate is therefore lifted to the higher of VDD and its Rs node.
+XSGPD GATEP TESTB VSS   VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58      $ gate load only
+XSGPE LIFTP TESTB VDD   VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ gate load only
+XSGPU GATEP INP   LIFTP VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ small load on the Rs node
+XSGPF GATEP VDD   INP   VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ outruns the leakage of GATEP
+XSGND GATEN TESTB VSS   VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58      $ matches XSGPD
+XSGNE LIFTN TESTB VDD   VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ matches XSGPE
+XSGNU GATEN INN   LIFTN VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ matches XSGPU
+XSGNF GATEN VDD   INN   VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ matches XSGPF
+
+* series and tie switches
 XSSPN INP TESTB SIP VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ 1 kOhm worst with XSSPP
-XSSPP INP TEST  SIP VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 ad=9.28 as=9.28 pd=64.58 ps=64.58  $ 1 kOhm worst with XSSPN
+XSSPP INP GATEP SIP VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 ad=9.28 as=9.28 pd=64.58 ps=64.58  $ 1 kOhm worst with XSSPN
 XSTPN SIP TEST  VCM VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ tie, low R against latch kickback
 XSTPP SIP TESTB VCM VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 ad=9.28 as=9.28 pd=64.58 ps=64.58  $ tie, low R against latch kickback
 CSIP  SIP VSS 30f  $ wire estimate, bus to seven comparators
 
 XSSNN INN TESTB SIN VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ 1 kOhm worst with XSSNP
-XSSNP INN TEST  SIN VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 ad=9.28 as=9.28 pd=64.58 ps=64.58  $ 1 kOhm worst with XSSNN
+XSSNP INN GATEN SIN VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 ad=9.28 as=9.28 pd=64.58 ps=64.58  $ 1 kOhm worst with XSSNN
 XSTNN SIN TEST  VCM VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ tie, low R against latch kickback
 XSTNP SIN TESTB VCM VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 ad=9.28 as=9.28 pd=64.58 ps=64.58  $ tie, low R against latch kickback
 CSIN  SIN VSS 30f  $ wire estimate, bus to seven comparators
+
+* differential tie
+* The seven latches kick SIP and SIN in opposite directions. A direct path
+* between them halves the differential impedance that the kickback sees.
+XSDN  SIP TEST  SIN VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ half a tie, 9 ps of delay
+XSDP  SIP TESTB SIN VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ half a tie, 9 ps of delay
 
 * ------------------------------------------------------------------------------
 * Reference switches

@@ -19,5 +19,6 @@ preamplifier inputs through their gate-drain capacitance. The tie switches
 ------
 
 The signal ties were widened to 16/32 um and the reference ties to 8/16 um,
-which gave 0.83 mV at tt and 0.92 mV at ss_cold. At ss_hot the figure is
-still 2.1 mV.
+which gave 0.83 mV at tt and 0.92 mV at ss_cold. At ss_hot the figure
+stayed at 2.1 mV for another reason, leakage through an open series switch,
+which has a note of its own.
