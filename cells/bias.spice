@@ -40,7 +40,8 @@ XRZ  drive comp VSS sky130_fd_pr__res_high_po w=1 l=30                          
 * ------------------------------------------------------------------------------
 XREF bottom drive VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=8 ad=6.96 as=6.96 pd=48.58 ps=48.58       ; 7.07 uA, saturated down to 0.1 V
 XNO  VBO    drive VSS VSS sky130_fd_pr__nfet_01v8 w=34 l=8 ad=9.86 as=9.86 pd=68.58 ps=68.58       ; 10 uA into the VBO diode
-XNP  VBP    drive VSS VSS sky130_fd_pr__nfet_01v8 w=48 l=8 ad=13.92 as=13.92 pd=96.58 ps=96.58    ; 14.1 uA, four DAC1 units
+XNP  VBP    drive VSS VSS sky130_fd_pr__nfet_01v8 w=48 l=8 ad=13.92 as=13.92 pd=96.58 ps=96.58      ; 14.1 uA, four DAC1 units
+XNPB VBP    drive VSS VSS sky130_fd_pr__nfet_01v8 w=48 l=8 ad=13.92 as=13.92 pd=96.58 ps=96.58      ; second four, doubles the gm that settles VBP
 XNPC VBPC   drive VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=8 ad=3.48 as=3.48 pd=24.58 ps=24.58       ; 3.54 uA for VBPC
 XNE  VBPE   drive VSS VSS sky130_fd_pr__nfet_01v8 w=19.9 l=8 ad=5.771 as=5.771 pd=40.38 ps=40.38   ; 5.86 uA, one ELD unit
 XNEC VBPCE  drive VSS VSS sky130_fd_pr__nfet_01v8 w=19.9 l=8 ad=5.771 as=5.771 pd=40.38 ps=40.38   ; 5.86 uA for VBPCE
@@ -57,21 +58,24 @@ XPNC VBNC  VBO VDD VDD sky130_fd_pr__pfet_01v8 w=6.4 l=4 ad=1.856 as=1.856 pd=13
 XPNE VBNCE VBO VDD VDD sky130_fd_pr__pfet_01v8 w=10.5 l=4 ad=3.045 as=3.045 pd=21.58 ps=21.58     ; 5.86 uA for VBNCE
 
 * ------------------------------------------------------------------------------
-* DAC1 and DAC2 gates: cascoded replicas at four DAC1 units
+* DAC1 and DAC2 gates: cascoded replicas, eight DAC1 units on VBP
 * ------------------------------------------------------------------------------
-XRP1 rp1 VBP VDD VDD sky130_fd_pr__pfet_01v8     w=124 l=16 ad=35.96 as=35.96 pd=248.58 ps=248.58  ; four DAC1 sources in parallel
-XRP2 rp2 VBP rp1 VDD sky130_fd_pr__pfet_01v8     w=124 l=16 ad=35.96 as=35.96 pd=248.58 ps=248.58  ; second half of the stack
-XRP3 VBP VBPC rp2 VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58     ; four DAC1 cascodes
+XRP1  rp1 VBP VDD VDD sky130_fd_pr__pfet_01v8     w=62 l=8 ad=17.98 as=17.98 pd=124.58 ps=124.58    ; four DAC1 sources at a quarter of their area
+XRP1B rp1 VBP VDD VDD sky130_fd_pr__pfet_01v8     w=62 l=8 ad=17.98 as=17.98 pd=124.58 ps=124.58    ; second four, kept to the same model bin
+XRP2  rp2 VBP rp1 VDD sky130_fd_pr__pfet_01v8     w=62 l=8 ad=17.98 as=17.98 pd=124.58 ps=124.58    ; second half of the stack
+XRP2B rp2 VBP rp1 VDD sky130_fd_pr__pfet_01v8     w=62 l=8 ad=17.98 as=17.98 pd=124.58 ps=124.58
+XRP3  VBP VBPC rp2 VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58     ; four DAC1 cascodes
+XRP3B VBP VBPC rp2 VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
-XCP1 cp1 VBP VDD VDD sky130_fd_pr__pfet_01v8     w=124 l=16 ad=35.96 as=35.96 pd=248.58 ps=248.58  ; copy that feeds the NMOS replica
-XCP2 cp2 VBP cp1 VDD sky130_fd_pr__pfet_01v8     w=124 l=16 ad=35.96 as=35.96 pd=248.58 ps=248.58  ; second half of the stack
+XCP1 cp1 VBP VDD VDD sky130_fd_pr__pfet_01v8     w=62 l=8 ad=17.98 as=17.98 pd=124.58 ps=124.58    ; copy that feeds the NMOS replica
+XCP2 cp2 VBP cp1 VDD sky130_fd_pr__pfet_01v8     w=62 l=8 ad=17.98 as=17.98 pd=124.58 ps=124.58    ; second half of the stack
 XCP3 VBN VBPC cp2 VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58     ; cascode
 
 XRN5 VBN VBNC rn4 VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58         ; four DAC1 cascodes
-XRN4 rn4 VBN rn3 VSS sky130_fd_pr__nfet_01v8 w=60 l=16.5 ad=17.4 as=17.4 pd=120.58 ps=120.58           ; four DAC1 sinks in parallel
-XRN3 rn3 VBN rn2 VSS sky130_fd_pr__nfet_01v8 w=60 l=16.5 ad=17.4 as=17.4 pd=120.58 ps=120.58           ; stack of four
-XRN2 rn2 VBN rn1 VSS sky130_fd_pr__nfet_01v8 w=60 l=16.5 ad=17.4 as=17.4 pd=120.58 ps=120.58
-XRN1 rn1 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=16.5 ad=17.4 as=17.4 pd=120.58 ps=120.58
+XRN4 rn4 VBN rn3 VSS sky130_fd_pr__nfet_01v8 w=40 l=11 ad=11.6 as=11.6 pd=80.58 ps=80.58             ; four DAC1 sinks at a quarter of their area, same sink current
+XRN3 rn3 VBN rn2 VSS sky130_fd_pr__nfet_01v8 w=40 l=11 ad=11.6 as=11.6 pd=80.58 ps=80.58           ; stack of four
+XRN2 rn2 VBN rn1 VSS sky130_fd_pr__nfet_01v8 w=40 l=11 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XRN1 rn1 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=11 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * Cascode gates sit 13 resistor units from the rail, so each source device keeps
 * 13/28 of VREFP - VREFN (0.46 V) across it at every corner.
@@ -149,11 +153,15 @@ XSU2 kick drive VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 
 XSU3 VBO  kick  VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58            ; start-up current into the VBO diode
 
 
-* VBP rises with VDD through the source gates of every unit, and the 7 uA of XNP
-* alone would take about 10 us to pull it down. XSB3 pulls it down hard until the
-* NMOS side has come up.
-XSB1 boost VSS  VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58     ; weak pull-up
-XSB2 boost VBN  VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58           ; VBN sense
-XSB3 VBP  boost VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58           ; VBP pull-down, long to limit overshoot
+* VBP rises with VDD through the source gates of every unit, and XNP and XNPB
+* alone would take about 4 us to pull it down. XSB3 pulls it down hard until
+* XSS1, a small copy of the unit sources, carries more than the 0.91 uA of XSS2,
+* which is 91% of its own share at the final VBP.
+XSB1 boost VSS   VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58    ; weak pull-up
+XSB2 boost sense VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58          ; releases the boost
+XSB3 VBP   boost VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58          ; VBP pull-down, long to limit overshoot
+XSS1 sense VBP   VDD VDD sky130_fd_pr__pfet_01v8 w=2.6 l=8 ad=0.754 as=0.754 pd=6.18 ps=6.18      ; 1 uA at the final VBP, unit density
+XSS2 sense drive VSS VSS sky130_fd_pr__nfet_01v8 w=3.1 l=8 ad=0.899 as=0.899 pd=6.78 ps=6.78      ; 0.91 uA copy of XREF
+Csense sense VSS 20f                                                                              ; wire estimate
 
 .ends bias
