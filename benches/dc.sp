@@ -55,6 +55,9 @@ Xmod vdd 0 vrefp vrefn inp inn clk test half
 + cmp0 cmp1 cmp2 cmp3 cmp4 cmp5 cmp6 vcm
 + modulator
 
+* KLU cuts the matrix factor time of this size of netlist by about half
+.option klu
+
 .control
 set num_threads=1
 save v(vdd) v(vrefp) v(vrefn) i(vdd) i(vrefp_src) i(vrefn_src) v(vcm) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(xmod.out1p) v(xmod.out1n) v(xmod.out2p) v(xmod.out2n)

@@ -13,10 +13,10 @@ XRN1  INN   RN    VSS  sky130_fd_pr__res_high_po w=1 l=30
 XRN2  RN    VGN   VSS  sky130_fd_pr__res_high_po w=1 l=30
 
 * ------------------------------------------------------------------------------
-* C2, 1.2 pF a side
+* C2, 1.55 pF a side
 * ------------------------------------------------------------------------------
-XCP   VGP   OUTN  sky130_fd_pr__cap_mim_m3_1 w=24.14 l=24.14
-XCN   VGN   OUTP  sky130_fd_pr__cap_mim_m3_1 w=24.14 l=24.14
+XCP   VGP   OUTN  sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4   $ 1.55 pF, damps the loop at RC -27%
+XCN   VGN   OUTP  sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
 
 * ------------------------------------------------------------------------------
 * Amplifier
