@@ -19,7 +19,7 @@ Crefn      vrefn    0  100p
 
 XLADDER  vrefp vrefn t5 t6 t7 vcm t9 t10 t11 0 quantizer_ladder
 XBIAS    vrefp vrefn ib1 ib2 ibq vbp vbpc vbn vbnc vbpe vbpce vbne vbnce vdd 0 bias
-XQBIAS   ibq qvbp qvbpc vdd 0 quantizer_bias
+XQBIAS   ibq qvbp qvbpc vcm vdd 0 quantizer_bias
 
 * ------------------------------------------------------------------------------
 * Loop filter with a zero input through 100 Ohm
@@ -29,6 +29,13 @@ Rinp   in_s  inp  100
 Rinn   in_s  inn  100
 XINT1  inp   inn   vg1p vg1n out1p out1n vcm ib1 vdd 0 integrator1
 XINT2  out1p out1n vg2p vg2n out2p out2n vcm ib2 vdd 0 integrator2
+* The open loop has no DC feedback of its own, so offsets would rail the second
+* integrator within microseconds. 200 kOhm across each integrating capacitor
+* holds both integrators at a DC gain of 10 without touching the common mode.
+RL1P   vg1p  out1n  200k
+RL1N   vg1n  out1p  200k
+RL2P   vg2p  out2n  200k
+RL2N   vg2n  out2p  200k
 XRSP   out2p qp  0 sky130_fd_pr__res_high_po w=1 l=11.2
 XRSN   out2n qn  0 sky130_fd_pr__res_high_po w=1 l=11.2
 CQP    qp    0  0.2p   $ quantizer input, estimate
@@ -38,8 +45,8 @@ CQN    qn    0  0.2p
 * DAC switch lines
 * ------------------------------------------------------------------------------
 * Units 0 and 1 of each DAC hold opposite codes, so their currents cancel and
-* unit 0 of DAC1 can be measured at its supply pin. The other units toggle every
-* cycle from 1.1 us, so the open loop does not integrate to a rail.
+* unit 0 of DAC1 can be measured at its supply and ground pins. The other units
+* toggle every cycle from 1.1 us, so the open loop does not integrate to a rail.
 Vhi    hi_s  0  PWL(0 0 1u {vdd})
 Rhi    hi_s  hi  1k
 Vlo    lo    0  0
@@ -48,7 +55,8 @@ Rd     d_s   d   100
 Vdb    db_s  0  PULSE(0 {vdd} 1.1125u 0.2n 0.2n 12.3n 25n)
 Rdb    db_s  db  100
 Vmeas  vdd   vdd_unit 0
-XD1U0 hi lo hi lo vg1p vg1n vbp vbpc vbn vbnc vdd_unit 0 dac1_unit
+Vmeasn gnd_unit 0 0
+XD1U0 hi lo hi lo vg1p vg1n vbp vbpc vbn vbnc vdd_unit gnd_unit dac1_unit
 XD1U1 lo hi lo hi vg1p vg1n vbp vbpc vbn vbnc vdd 0 dac1_unit
 XD1U2 d db d db vg1p vg1n vbp vbpc vbn vbnc vdd 0 dac1_unit
 XD1U3 d db d db vg1p vg1n vbp vbpc vbn vbnc vdd 0 dac1_unit
@@ -70,27 +78,13 @@ XELD4 d db d db qp qn vbpe vbpce vbne vbnce vdd 0 eld_unit
 XELD5 d db d db qp qn vbpe vbpce vbne vbnce vdd 0 eld_unit
 XELD6 d db d db qp qn vbpe vbpce vbne vbnce vdd 0 eld_unit
 
+* KLU cuts the matrix factor time of this size of netlist by about half
+.option klu
+
 .control
 set num_threads=1
-save v(vdd) v(vrefp) v(vrefn) v(vcm) i(vmeas) v(xbias.bottom) v(out1p) v(out1n) v(out2p) v(out2n)
+save v(vdd) v(vrefp) v(vrefn) v(vcm) i(vmeas) i(vmeasn) v(xbias.bottom) v(out1p) v(out1n) v(out2p) v(out2n)
 tran 1n 14u 0 2n
-
-* ------------------------------------------------------------------------------
-* DAC reference current: DAC1 unit 0 at its supply pin
-* ------------------------------------------------------------------------------
-let unit = i(vmeas)
-let points = length(unit)
-let index = vector(points)
-let final = unit[points - 1]
-let outside = abs(unit - final) gt (0.01 * abs(final))
-let last_out = vecmax(outside * index)
-let below = v(vdd) lt (0.9 * v(vdd)[points - 1])
-let first_in = vecmax(below * index) + 1
-let bias_settle_us = (time[last_out] - time[first_in]) * 1e6
-* A unit current under a quarter of its 3.57 uA means the bias never started.
-if final < 0.9e-6
-  let bias_settle_us = 1000
-end
 
 * ------------------------------------------------------------------------------
 * Levels over the last clock cycle
@@ -103,16 +97,58 @@ let cm1 = (v(out1p) + v(out1n)) / 2 - v(vcm)
 let cm2 = (v(out2p) + v(out2n)) / 2 - v(vcm)
 meas tran cm1_end avg cm1 from=13.975u to=14u
 meas tran cm2_end avg cm2 from=13.975u to=14u
+let diff2 = v(out2p) - v(out2n)
+meas tran diff2_end avg diff2 from=13.975u to=14u
 let bias_ratio = across_end / reference_end
 let ota1_cm_error_mv = abs(cm1_end) * 1e3
 let ota2_cm_error_mv = abs(cm2_end) * 1e3
-let unit_current_ua = final * 1e6
 
-echo "bias_settle_us = $&bias_settle_us"
 echo "bias_ratio = $&bias_ratio"
 echo "ota1_cm_error_mv = $&ota1_cm_error_mv"
 echo "ota2_cm_error_mv = $&ota2_cm_error_mv"
-echo "unit_current_ua = $&unit_current_ua"
+
+* ------------------------------------------------------------------------------
+* DAC reference current: DAC1 unit 0, source and sink side
+* ------------------------------------------------------------------------------
+* Each edge of the toggling units kicks unit 0's pins for about a nanosecond, so
+* the currents are averaged over each 25 ns clock cycle through their integrals,
+* which are exact on the simulator's own time points.
+let charge_source = integ(i(vmeas))
+let charge_sink = integ(i(vmeasn))
+let supply = v(vdd)
+linearize charge_source charge_sink supply
+let points = length(charge_source)
+let cycle = 25
+let source = (charge_source[cycle, points - 1] - charge_source[0, points - cycle - 1]) / 25n
+let sink = (charge_sink[cycle, points - 1] - charge_sink[0, points - cycle - 1]) / 25n
+let late = time[cycle, points - 1]
+let count = length(source)
+let index = vector(count)
+let final_source = source[count - 1]
+let final_sink = sink[count - 1]
+let out_source = abs(source - final_source) gt (0.01 * abs(final_source))
+let out_sink = abs(sink - final_sink) gt (0.01 * abs(final_sink))
+let last_out = vecmax(out_source * index)
+let last_sink = vecmax(out_sink * index)
+if last_sink > last_out
+  let last_out = last_sink
+end
+let grid = vector(points)
+let below = supply lt (0.9 * supply[points - 1])
+let first_in = vecmax(below * grid) + 1
+let bias_settle_us = (late[last_out] - time[first_in]) * 1e6
+* A unit current under a quarter of its 3.57 uA means the bias never started.
+if abs(final_source) < 0.9e-6
+  let bias_settle_us = 1000
+end
+if abs(final_sink) < 0.9e-6
+  let bias_settle_us = 1000
+end
+let unit_source_ua = final_source * 1e6
+let unit_sink_ua = final_sink * 1e6
+echo "bias_settle_us = $&bias_settle_us"
+echo "unit_source_ua = $&unit_source_ua"
+echo "unit_sink_ua = $&unit_sink_ua"
 .endc
 
 .end

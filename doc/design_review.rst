@@ -110,7 +110,10 @@ or run that covers it.
        weak switch adds nanoseconds to the loop with the comparator input
        capacitance. The trim and DC benches would not see it.
      - medium
-     - SWITCH_FIX
+     - The series switches are low-threshold transmission gates (nfet_01v8_lvt
+       16/0.15 with pfet_01v8_lvt 32/0.35), shared by the seven comparators.
+       In TEST the open PMOS gates are lifted to the higher of VDD and their
+       Rs node, so a railed input does not leak into the tied pair.
      - Project row ``quantizer_switch_ron`` (bench ``qswitch``) at every
        corner. The delay from the Rs node to the latch will be passed to the
        model at every corner when the model is built.
