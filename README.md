@@ -37,7 +37,45 @@ Rin, so full scale tracks the input resistors.
 
 ## 2. Results
 
-RESULTS_TABLE
+The table below gives every figure of the specification's rows that has a
+bench now. Each comes from the schematic netlist (estimated junction and wire
+loads, no extraction), from `signoff sim signoff/modulator.toml BENCH` runs
+on 2026-12-20 at the five locked corners (tt; ss_cold and ss_hot at 1.62 V;
+ff_cold and ff_hot at 1.98 V; -40 C and 125 C), and is given as the worst over
+those corners unless a corner is named.
+
+| Row | Figure | Limit | Worst (corner) | Met |
+|---|---|---|---|---|
+| dc_typical | mean code error at +-1/4 of full scale, tt | 1% of FS | 0.00% (tt) | yes |
+| dc_corners | the same at every corner | 2% of FS | 0.67% (ss_hot, +1/4) | yes |
+| power | supply and reference power, tt, 1.8 V, 40 MHz | 8 mW | 2.65 mW (tt); 3.41 mW at ff_cold | yes |
+| ota1_ugbw | OTA1 unity-gain frequency in its integrator | 80 MHz min | 90.8 MHz (ss_hot) | yes |
+| ota1_pm | OTA1 phase margin | 50 deg min | 50.8 deg (ff_cold) | yes |
+| ota1_cm_pm | OTA1 CMFB phase margin | 45 deg min | 70.9 deg (ff_cold) | yes |
+| ota2_pm | OTA2 phase margin | 50 deg min | 59.7 deg (ff_hot) | yes |
+| ota2_cm_pm | OTA2 CMFB phase margin | 45 deg min | 68.2 deg (ff_cold) | yes |
+| bias_pm | bias loop phase margin | 45 deg min | 50.8 deg (ff_cold) | yes |
+| bias_startup | DAC1 unit current within 1%, from 90% of supply | 10 us | 7.6 us (ss_hot) | yes |
+| bias_level | voltage across Rb over VREFP - VREFN | 0.98 to 1.02 | 1.0001 | yes |
+| ota1_cmfb_startup | first integrator CM error after power-up | 20 mV | 14.9 mV (ss_cold) | yes |
+| ota2_cmfb_startup | second integrator CM error after power-up | 20 mV | 10.4 mV (ss_hot) | yes |
+| comparator_offset | worst offset after trim, 8 seeds, tt, ss_cold, ff_hot | 12 mV | 12.7 mV (tt and ss_cold, -40 C) | no |
+| dac1_unit_sigma | DAC1 unit current sigma, 50 seeds, tt | 0.15% | 0.073% | yes |
+| model_sndr, model_agreement | real-number model | | not built | no |
+| logic and flow rows | test controller | | not built | no |
+
+The project adds two rows of its own. The quantizer in TEST with both
+integrators railed leaves at most 0.73 mV (ss_cold) across any tied comparator
+input pair against a limit of 1 mV (bench `isolation`), and the TEST series
+switches stay at or under 762 Ohm (ss_cold) against 1 kOhm, adding 22 to
+205 ps from the Rs node to the comparator inputs (bench `qswitch`). Untrimmed,
+the comparators' offsets reach 39.5 mV (bench `trim`, ss_cold). Both
+integrators swing at most 0.20 V and 0.24 V a side from VCM while converting
++-1/4 of full scale (bench `dc`, ff_cold).
+
+The startup figures of ss_cold, tt and ff_hot come from runs before 200 kOhm
+was placed across the integrating capacitors of the startup testbench; the CI
+run of the same date repeats them.
 
 ## 3. Use
 
@@ -69,7 +107,14 @@ yet with its best figure, and every part not built yet: the real-number model,
 the test controller with its OpenROAD flow, the drawn first integrator, and
 three of the four planted faults.
 
-CI_TIME
+CI runs every bench at every corner that its rows name, about 230 CPU
+minutes in all: ten whole-modulator `dc` runs of about 17 CPU minutes each (a
+9.35 us transient of about 990 transistors), 96 `trim` runs of 35 to 65 s,
+five `startup` runs of about 3 minutes, and short runs for the rest. On this
+machine's 8 cores that is about 40 minutes of wall time, but on 2 cores it
+would pass 100 minutes, over the 30-minute aim. The `dc` run waits 6.1 us for
+the DAC sink-side bias to settle before it averages its 128 codes, and a
+faster start-up of that bias would shorten it most.
 
 ## 5. Repository
 
