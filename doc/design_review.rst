@@ -9,7 +9,8 @@ The plan of the modulator was reviewed before any circuit was designed. The
 reviewers worked concrete cases through the plan (headroom, range, stability
 and start-up at the worst corner, the controller's sequences and the CPU time
 of the longest run) and reported only faults that they could show with a
-failing case. A second reading of the plan added case R9. Every finding below
+failing case. A second reading of the plan added case R9, and the first
+transistor runs added R10. Every finding below
 has a test or run in the project that covers it, or names the later run that
 will.
 
@@ -117,3 +118,13 @@ or run that covers it.
      - Project row ``quantizer_switch_ron`` (bench ``qswitch``) at every
        corner. The delay from the Rs node to the latch will be passed to the
        model at every corner when the model is built.
+   * - R10
+     - Found on the transistor netlist, not by the reviewers. With C2 at
+       1.2 pF the loop fell into a limit cycle at ff_cold (code 0 to 7, the
+       second integrator 0.82 V a side from VCM) while its DC mean stayed
+       correct. At RC -27% the paths A and B grow while k0 does not, and the
+       OTAs, the Rs pole and the switches add 0.1 to 0.2 of a cycle of delay.
+     - high
+     - C2 raised to 1.55 pF (A = 0.55, B = 1.31, k0 = 0.76).
+     - Bench ``dc`` at every corner (both swings printed); ``model_sndr``
+       over RC from 0.7 to 1.4 comes with the model.
