@@ -39,10 +39,10 @@ Rin, so full scale tracks the input resistors.
 
 The table below gives every figure of the specification's rows that has a
 bench now. Each comes from the schematic netlist (estimated junction and wire
-loads, no extraction), from `signoff sim signoff/modulator.toml BENCH` runs
-on 2026-12-20 at the five locked corners (tt; ss_cold and ss_hot at 1.62 V;
-ff_cold and ff_hot at 1.98 V; -40 C and 125 C), and is given as the worst over
-those corners unless a corner is named.
+loads, no extraction), from the `signoff run signoff/modulator.toml` of a
+clean-clone `.ci/run` on 2026-12-20 at the five locked corners (tt; ss_cold
+and ss_hot at 1.62 V; ff_cold and ff_hot at 1.98 V; -40 C and 125 C), and is
+given as the worst over those corners unless a corner is named.
 
 | Row | Figure | Limit | Worst (corner) | Met |
 |---|---|---|---|---|
@@ -57,8 +57,8 @@ those corners unless a corner is named.
 | bias_pm | bias loop phase margin | 45 deg min | 50.8 deg (ff_cold) | yes |
 | bias_startup | DAC1 unit current within 1%, from 90% of supply | 10 us | 7.6 us (ss_hot) | yes |
 | bias_level | voltage across Rb over VREFP - VREFN | 0.98 to 1.02 | 1.0001 | yes |
-| ota1_cmfb_startup | first integrator CM error after power-up | 20 mV | 14.9 mV (ss_cold) | yes |
-| ota2_cmfb_startup | second integrator CM error after power-up | 20 mV | 10.4 mV (ss_hot) | yes |
+| ota1_cmfb_startup | first integrator CM error after power-up | 20 mV | 15.0 mV (ss_cold) | yes |
+| ota2_cmfb_startup | second integrator CM error after power-up | 20 mV | 10.7 mV (ss_cold) | yes |
 | comparator_offset | worst offset after trim, 8 seeds, tt, ss_cold, ff_hot | 12 mV | 12.7 mV (tt and ss_cold, -40 C) | no |
 | dac1_unit_sigma | DAC1 unit current sigma, 50 seeds, tt | 0.15% | 0.073% | yes |
 | model_sndr, model_agreement | real-number model | | not built | no |
@@ -71,11 +71,8 @@ switches stay at or under 762 Ohm (ss_cold) against 1 kOhm, adding 22 to
 205 ps from the Rs node to the comparator inputs (bench `qswitch`). Untrimmed,
 the comparators' offsets reach 39.5 mV (bench `trim`, ss_cold). Both
 integrators swing at most 0.20 V and 0.24 V a side from VCM while converting
-+-1/4 of full scale (bench `dc`, ff_cold).
-
-The startup figures of ss_cold, tt and ff_hot come from runs before 200 kOhm
-was placed across the integrating capacitors of the startup testbench; the CI
-run of the same date repeats them.
++-1/4 of full scale (bench `dc`, ff_cold, from a `signoff sim` run of the
+same netlist).
 
 ## 3. Use
 
@@ -107,14 +104,26 @@ yet with its best figure, and every part not built yet: the real-number model,
 the test controller with its OpenROAD flow, the drawn first integrator, and
 three of the four planted faults.
 
-CI runs every bench at every corner that its rows name, about 230 CPU
-minutes in all: ten whole-modulator `dc` runs of about 17 CPU minutes each (a
-9.35 us transient of about 990 transistors), 96 `trim` runs of 35 to 65 s,
-five `startup` runs of about 3 minutes, and short runs for the rest. On this
-machine's 8 cores that is about 40 minutes of wall time, but on 2 cores it
-would pass 100 minutes, over the 30-minute aim. The `dc` run waits 6.1 us for
-the DAC sink-side bias to settle before it averages its 128 codes, and a
-faster start-up of that bias would shorten it most.
+CI runs every bench at every corner that its rows name. The clean-clone
+`.ci/run` of 2026-12-20 on this machine's 8 cores took 36 minutes of wall time
+and 271 CPU minutes. The table below gives the time of one run of each bench
+in that CI run, each run on a core of its own.
+
+| Bench | Runs | Time a run |
+|---|---|---|
+| dc (whole modulator, 9.35 us, about 990 MOS) | 10 | 770 to 930 s |
+| trim (7 comparators, code search and switching points) | 96 | 43 to 79 s of CPU |
+| startup (bias, integrators and 21 DAC units, 14 us) | 5 | 150 to 190 s |
+| qswitch | 5 | 86 to 147 s |
+| isolation | 5 | 39 to 51 s |
+| ota1, ota2, bias | 15 | 2 to 10 s |
+| dac_unit | 50 | 1 to 3 s |
+
+CI misses its 30-minute aim, and on a machine with 2 cores the same work would
+take about 135 minutes, over the 120-minute limit of a CI run. The ten `dc`
+runs are most of it. Each waits 6.1 us for the DAC sink-side bias to settle
+before it averages its 128 codes, so a faster start-up of that bias would
+shorten it most.
 
 ## 5. Repository
 
