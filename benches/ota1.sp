@@ -26,6 +26,8 @@ VRP    vrp    0      {vrefp}
 RRP    vrp    vrefp  10                          $ reference source impedance
 VRN    vrn    0      {vrefn}
 RRN    vrn    vrefn  10
+RHI    vdd    hi     100                         $ static DAC switch lines
+RLO    lo     0      100
 XBIAS  vrefp  vrefn  ib1 ib2 ibq vbp vbpc vbn vbnc vbpe vbpce vbne vbnce vdd 0 bias
 
 * ------------------------------------------------------------------------------
@@ -42,23 +44,39 @@ RSN    sn     inn    100
 * First integrator
 * ------------------------------------------------------------------------------
 X1     inp    inn    vg1p   vg1n   o1p    o1n    vcm1   ib1    vdd    0    integrator1
-CD1P   vg1p   0      0.15p                       $ DAC1 units and wire, estimate
-CD1N   vg1n   0      0.15p                       $ DAC1 units and wire, estimate
+* DAC1 at code 4 of 7, one unit of DC that the servo takes up
+XD1U0  hi lo hi lo vg1p vg1n vbp vbpc vbn vbnc vdd 0 dac1_unit
+XD1U1  hi lo hi lo vg1p vg1n vbp vbpc vbn vbnc vdd 0 dac1_unit
+XD1U2  hi lo hi lo vg1p vg1n vbp vbpc vbn vbnc vdd 0 dac1_unit
+XD1U3  hi lo hi lo vg1p vg1n vbp vbpc vbn vbnc vdd 0 dac1_unit
+XD1U4  lo hi lo hi vg1p vg1n vbp vbpc vbn vbnc vdd 0 dac1_unit
+XD1U5  lo hi lo hi vg1p vg1n vbp vbpc vbn vbnc vdd 0 dac1_unit
+XD1U6  lo hi lo hi vg1p vg1n vbp vbpc vbn vbnc vdd 0 dac1_unit
 
 * ------------------------------------------------------------------------------
 * Second integrator and quantizer input
 * ------------------------------------------------------------------------------
 X2     o1p    o1n    vg2p   vg2n   o2p    o2n    vcm2   ib2    vdd    0    integrator2
-CD2P   vg2p   0      0.1p                        $ DAC2 units and wire, estimate
-CD2N   vg2n   0      0.1p                        $ DAC2 units and wire, estimate
+* DAC2 at code 4 of 7
+XD2U0  hi lo hi lo vg2p vg2n vbp vbpc vbn vbnc vdd 0 dac2_unit
+XD2U1  hi lo hi lo vg2p vg2n vbp vbpc vbn vbnc vdd 0 dac2_unit
+XD2U2  hi lo hi lo vg2p vg2n vbp vbpc vbn vbnc vdd 0 dac2_unit
+XD2U3  hi lo hi lo vg2p vg2n vbp vbpc vbn vbnc vdd 0 dac2_unit
+XD2U4  lo hi lo hi vg2p vg2n vbp vbpc vbn vbnc vdd 0 dac2_unit
+XD2U5  lo hi lo hi vg2p vg2n vbp vbpc vbn vbnc vdd 0 dac2_unit
+XD2U6  lo hi lo hi vg2p vg2n vbp vbpc vbn vbnc vdd 0 dac2_unit
 XRSP   o2p    qp     0      sky130_fd_pr__res_high_po w=1 l=11.2
 XRSN   o2n    qn     0      sky130_fd_pr__res_high_po w=1 l=11.2
 CQP    qp     0      0.2p                        $ quantizer input, estimate
 CQN    qn     0      0.2p                        $ quantizer input, estimate
-CEP    qp     0      0.05p                       $ ELD DAC output, estimate
-CEN    qn     0      0.05p                       $ ELD DAC output, estimate
-IELDP  qp     0      41u                         $ ELD DAC at full code
-IELDN  0      qn     41u
+* ELD DAC at full code, the heaviest load on OTA2's output stage
+XELD0  hi lo hi lo qp qn vbpe vbpce vbne vbnce vdd 0 eld_unit
+XELD1  hi lo hi lo qp qn vbpe vbpce vbne vbnce vdd 0 eld_unit
+XELD2  hi lo hi lo qp qn vbpe vbpce vbne vbnce vdd 0 eld_unit
+XELD3  hi lo hi lo qp qn vbpe vbpce vbne vbnce vdd 0 eld_unit
+XELD4  hi lo hi lo qp qn vbpe vbpce vbne vbnce vdd 0 eld_unit
+XELD5  hi lo hi lo qp qn vbpe vbpce vbne vbnce vdd 0 eld_unit
+XELD6  hi lo hi lo qp qn vbpe vbpce vbne vbnce vdd 0 eld_unit
 
 * ------------------------------------------------------------------------------
 * DC servo

@@ -10,10 +10,11 @@ quantizer TEST series switches: on-resistance and signal delay
 * ------------------------------------------------------------------------------
 
 vdd    vdd    0 {vdd}
-vrefp  vrefp  0 {vrefp}
-vrefn  vrefn  0 {vrefn}
-* stands for the bias block's 10 uA output
-ibias  vdd ibias 10u
+vrefp  vrefp_s 0 {vrefp}
+rrefp  vrefp_s vrefp 10
+vrefn  vrefn_s 0 {vrefn}
+rrefn  vrefn_s vrefn 10
+xbias  vrefp vrefn ib1 ib2 ibias vbp vbpc vbn vbnc vbpe vbpce vbne vbnce vdd 0 bias
 
 vclk   clk_s  0 pulse(0 {vdd} 5n 0.1n 0.1n 12.4n 25n)
 rclk   clk_s  clk 100

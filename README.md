@@ -49,11 +49,11 @@ given as the worst over those corners unless a corner is named.
 | dc_typical | mean code error at +-1/4 of full scale, tt | 1% of FS | 0.00% (tt) | yes |
 | dc_corners | the same at every corner | 2% of FS | 0.67% (ss_hot, +1/4) | yes |
 | power | supply and reference power, tt, 1.8 V, 40 MHz | 8 mW | 2.65 mW (tt); 3.41 mW at ff_cold | yes |
-| ota1_ugbw | OTA1 unity-gain frequency in its integrator | 80 MHz min | 90.8 MHz (ss_hot) | yes |
-| ota1_pm | OTA1 phase margin | 50 deg min | 50.8 deg (ff_cold) | yes |
-| ota1_cm_pm | OTA1 CMFB phase margin | 45 deg min | 70.9 deg (ff_cold) | yes |
-| ota2_pm | OTA2 phase margin | 50 deg min | 59.7 deg (ff_hot) | yes |
-| ota2_cm_pm | OTA2 CMFB phase margin | 45 deg min | 68.2 deg (ff_cold) | yes |
+| ota1_ugbw | OTA1 unity-gain frequency in its integrator | 80 MHz min | 94.0 MHz (ss_hot) | yes |
+| ota1_pm | OTA1 phase margin | 50 deg min | 54.0 deg (ff_cold) | yes |
+| ota1_cm_pm | OTA1 CMFB phase margin | 45 deg min | 71.6 deg (ff_hot) | yes |
+| ota2_pm | OTA2 phase margin | 50 deg min | 61.6 deg (ff_hot) | yes |
+| ota2_cm_pm | OTA2 CMFB phase margin | 45 deg min | 68.2 deg (ff_hot) | yes |
 | bias_pm | bias loop phase margin | 45 deg min | 50.8 deg (ff_cold) | yes |
 | bias_startup | DAC1 unit current within 1%, from 90% of supply | 10 us | 7.6 us (ss_hot) | yes |
 | bias_level | voltage across Rb over VREFP - VREFN | 0.98 to 1.02 | 1.0001 | yes |
@@ -65,10 +65,10 @@ given as the worst over those corners unless a corner is named.
 | logic and flow rows | test controller | | not built | no |
 
 The project adds two rows of its own. The quantizer in TEST with both
-integrators railed leaves at most 0.73 mV (ss_cold) across any tied comparator
+integrators railed leaves at most 0.84 mV (ss_hot) across any tied comparator
 input pair against a limit of 1 mV (bench `isolation`), and the TEST series
-switches stay at or under 762 Ohm (ss_cold) against 1 kOhm, adding 22 to
-205 ps from the Rs node to the comparator inputs (bench `qswitch`). Untrimmed,
+switches stay at or under 762 Ohm (ss_cold) against 1 kOhm, adding 23 to
+207 ps from the Rs node to the comparator inputs (bench `qswitch`). Untrimmed,
 the comparators' offsets reach 39.5 mV (bench `trim`, ss_cold). Both
 integrators swing at most 0.20 V and 0.24 V a side from VCM while converting
 +-1/4 of full scale (bench `dc`, ff_cold, from a `signoff sim` run of the
