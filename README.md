@@ -105,22 +105,22 @@ the test controller with its OpenROAD flow, the drawn first integrator, and
 three of the four planted faults.
 
 CI runs every bench at every corner that its rows name. The clean-clone
-`.ci/run` of 2026-12-20 on this machine's 8 cores took 36 minutes of wall time
-and 271 CPU minutes. The table below gives the time of one run of each bench
+`.ci/run` of 2026-12-20 on this machine's 8 cores took 42 minutes of wall time
+and 297 CPU minutes. The table below gives the time of one run of each bench
 in that CI run, each run on a core of its own.
 
 | Bench | Runs | Time a run |
 |---|---|---|
-| dc (whole modulator, 9.35 us, about 990 MOS) | 10 | 770 to 930 s |
+| dc (whole modulator, 9.35 us, about 990 MOS) | 10 | 733 to 849 s |
 | trim (7 comparators, code search and switching points) | 96 | 43 to 79 s of CPU |
 | startup (bias, integrators and 21 DAC units, 14 us) | 5 | 150 to 190 s |
-| qswitch | 5 | 86 to 147 s |
-| isolation | 5 | 39 to 51 s |
+| qswitch (the real bias block in each DC sweep point) | 5 | 564 to 680 s |
+| isolation | 5 | 46 to 59 s |
 | ota1, ota2, bias | 15 | 2 to 10 s |
 | dac_unit | 50 | 1 to 3 s |
 
 CI misses its 30-minute aim, and on a machine with 2 cores the same work would
-take about 135 minutes, over the 120-minute limit of a CI run. The ten `dc`
+take about 150 minutes, over the 120-minute limit of a CI run. The ten `dc`
 runs are most of it. Each waits 6.1 us for the DAC sink-side bias to settle
 before it averages its 128 codes, so a faster start-up of that bias would
 shorten it most.
