@@ -9,65 +9,15 @@ its first line (ngspice wrdata with wr_singlescale and wr_vecnames).
 """
 
 import os
-import re
 import sys
 
 import numpy as np
 
+from waveform import BenchError, column, read_params, read_table
+
 BITS = 7
 DATA_FILE = "dc.dat"
 DECK_FILE = "run.sp"
-
-
-class BenchError(Exception):
-    pass
-
-
-# ------------------------------------------------------------------------------
-# Inputs
-# ------------------------------------------------------------------------------
-
-def read_params(deck_text):
-    params = {}
-    for line in deck_text.splitlines():
-        if not line.lower().startswith(".param"):
-            continue
-        for name, value in re.findall(r"(\w+)\s*=\s*([-+0-9.eE]+[a-zA-Z]*)", line[6:]):
-            params[name.lower()] = spice_number(value)
-    return params
-
-
-def spice_number(text):
-    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
-    match = re.fullmatch(r"([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)(meg|[fpnumkg])?[a-zA-Z]*", text.strip().lower())
-    if not match:
-        raise BenchError(f"not a number: {text!r}")
-    return float(match.group(1)) * scale.get(match.group(2), 1.0)
-
-
-def read_table(text):
-    lines = [line for line in text.splitlines() if line.strip()]
-    if len(lines) < 3:
-        raise BenchError("waveform table is empty")
-    names = [name.lower() for name in lines[0].split()]
-    try:
-        rows = np.array([[float(x) for x in line.split()] for line in lines[1:]])
-    except ValueError as error:
-        raise BenchError(f"waveform table has a line that is not numbers: {error}")
-    if rows.ndim != 2 or rows.shape[1] != len(names):
-        raise BenchError("waveform table rows do not match its header")
-    table = dict(zip(names, rows.T))
-    if "time" not in table:
-        raise BenchError("waveform table has no time column")
-    if np.any(np.diff(table["time"]) < 0):
-        raise BenchError("waveform table time is not monotonic")
-    return table
-
-
-def column(table, name):
-    if name not in table:
-        raise BenchError(f"waveform table has no column {name}")
-    return table[name]
 
 
 # ------------------------------------------------------------------------------

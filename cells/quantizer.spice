@@ -17,8 +17,8 @@ XLAD  VREFP VREFN T5 T6 T7 VCM T9 T10 T11 VSS quantizer_ladder
 XBIAS IBIAS VBP VBPC VCM VDD VSS quantizer_bias
 CVCM  VCM VSS 50f  $ wire estimate
 
-XTI1  TESTB TEST VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ drives 37 switch gates
-XTI2  TESTB TEST VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58      $ drives 37 switch gates
+XTI1  TESTB TEST VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ drives 45 switch gates
+XTI2  TESTB TEST VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58      $ drives 45 switch gates
 
 * ------------------------------------------------------------------------------
 * Signal switches
@@ -32,26 +32,43 @@ XTI2  TESTB TEST VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8
 * With the loop railed at 1.62 V the Rs node of INN rests 0.13 V above VDD, and
 * at 125 C an lvt PMOS with its gate on VDD then passes about 4 uA into the tie.
 * In TEST the gate is therefore lifted to the higher of VDD and its Rs node.
+* Within a threshold of VDD neither lifting device conducts, and a railed node
+* just under VDD let the floating gate sag and the switch leak 1 mV into the
+* tie at ss_cold, so a weak keeper holds the gate at VDD there.
 XSGPD GATEP TESTB VSS   VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58      $ gate load only
 XSGPE LIFTP TESTB VDD   VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ gate load only
 XSGPU GATEP INP   LIFTP VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ small load on the Rs node
 XSGPF GATEP VDD   INP   VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ outruns the leakage of GATEP
+XSGPK GATEP TESTB VDD   VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42       $ keeper, under 0.5 uA against XSGPF
 XSGND GATEN TESTB VSS   VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58      $ matches XSGPD
 XSGNE LIFTN TESTB VDD   VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ matches XSGPE
 XSGNU GATEN INN   LIFTN VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ matches XSGPU
 XSGNF GATEN VDD   INN   VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ matches XSGPF
+XSGNK GATEN TESTB VDD   VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42       $ matches XSGPK
 
 * series and tie switches
-XSSPN INP TESTB SIP VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ 1 kOhm worst with XSSPP
-XSSPP INP GATEP SIP VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 ad=9.28 as=9.28 pd=64.58 ps=64.58  $ 1 kOhm worst with XSSPN
-XSTPN SIP TEST  VCM VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ tie, low R against latch kickback
-XSTPP SIP TESTB VCM VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 ad=9.28 as=9.28 pd=64.58 ps=64.58  $ tie, low R against latch kickback
+* Each series switch is split in two with its middle tied to VCM in TEST. A
+* PMOS whose Rs node rests just under VDD has no gate drive to spare, and at
+* ff, 1.62 V and 125 C its leakage put 0.6 mV across the tie. The middle tie
+* takes that current, and the inner half then sits between two nodes at VCM.
+XSSPN INP  TESTB MIDP VSS sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 ad=9.28  as=9.28  pd=64.58  ps=64.58   $ half of 1 kOhm worst, twice as wide
+XSSPP INP  GATEP MIDP VDD sky130_fd_pr__pfet_01v8_lvt w=64 l=0.35 ad=18.56 as=18.56 pd=128.58 ps=128.58  $ half of 1 kOhm worst, twice as wide
+XSIPN MIDP TESTB SIP  VSS sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 ad=9.28  as=9.28  pd=64.58  ps=64.58   $ inner half
+XSIPP MIDP TEST  SIP  VDD sky130_fd_pr__pfet_01v8_lvt w=64 l=0.35 ad=18.56 as=18.56 pd=128.58 ps=128.58  $ inner half, both ends near VCM in TEST
+XSMPN MIDP TEST  VCM  VSS sky130_fd_pr__nfet_01v8_lvt w=1  l=0.15 ad=0.29  as=0.29  pd=2.58   ps=2.58    $ middle tie, leakage only
+XSMPP MIDP TESTB VCM  VDD sky130_fd_pr__pfet_01v8_lvt w=2  l=0.35 ad=0.58  as=0.58  pd=4.58   ps=4.58    $ middle tie, leakage only
+XSTPN SIP  TEST  VCM  VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64  as=4.64  pd=32.58  ps=32.58   $ tie, low R against latch kickback
+XSTPP SIP  TESTB VCM  VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 ad=9.28  as=9.28  pd=64.58  ps=64.58   $ tie, low R against latch kickback
 CSIP  SIP VSS 30f  $ wire estimate, bus to seven comparators
 
-XSSNN INN TESTB SIN VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ 1 kOhm worst with XSSNP
-XSSNP INN GATEN SIN VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 ad=9.28 as=9.28 pd=64.58 ps=64.58  $ 1 kOhm worst with XSSNN
-XSTNN SIN TEST  VCM VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ tie, low R against latch kickback
-XSTNP SIN TESTB VCM VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 ad=9.28 as=9.28 pd=64.58 ps=64.58  $ tie, low R against latch kickback
+XSSNN INN  TESTB MIDN VSS sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 ad=9.28  as=9.28  pd=64.58  ps=64.58   $ matches XSSPN
+XSSNP INN  GATEN MIDN VDD sky130_fd_pr__pfet_01v8_lvt w=64 l=0.35 ad=18.56 as=18.56 pd=128.58 ps=128.58  $ matches XSSPP
+XSINN MIDN TESTB SIN  VSS sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 ad=9.28  as=9.28  pd=64.58  ps=64.58   $ matches XSIPN
+XSINP MIDN TEST  SIN  VDD sky130_fd_pr__pfet_01v8_lvt w=64 l=0.35 ad=18.56 as=18.56 pd=128.58 ps=128.58  $ matches XSIPP
+XSMNN MIDN TEST  VCM  VSS sky130_fd_pr__nfet_01v8_lvt w=1  l=0.15 ad=0.29  as=0.29  pd=2.58   ps=2.58    $ matches XSMPN
+XSMNP MIDN TESTB VCM  VDD sky130_fd_pr__pfet_01v8_lvt w=2  l=0.35 ad=0.58  as=0.58  pd=4.58   ps=4.58    $ matches XSMPP
+XSTNN SIN  TEST  VCM  VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64  as=4.64  pd=32.58  ps=32.58   $ tie, low R against latch kickback
+XSTNP SIN  TESTB VCM  VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 ad=9.28  as=9.28  pd=64.58  ps=64.58   $ tie, low R against latch kickback
 CSIN  SIN VSS 30f  $ wire estimate, bus to seven comparators
 
 * differential tie
