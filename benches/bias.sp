@@ -5,7 +5,7 @@ bias testbench
 * The error amplifier sees only VREFN - bottom, and VREFN reaches nothing but
 * its gate. A test signal on VREFN is then a voltage injection at the
 * amplifier's differential input, so the loop gain is T = H/(1 - H) with
-* H = v(bottom)/v(VREFN), taken at the real operating point.
+* H = v(bottom)/v(VREFN), taken at the real operating point by loopgain.py.
 
 * ------------------------------------------------------------------------------
 * Supplies and references
@@ -53,41 +53,9 @@ X37 hi lo hi lo qp qn vbpe vbpce vbne vbnce vdd 0 eld_unit
 
 .control
 set num_threads=1
-op
-let ratio = (v(vrefp) - v(xbias.bottom))/(v(vrefp) - v(vrefn))
-print ratio
-
-ac dec 40 100 1g
-let h = v(xbias.bottom)/v(vrefn)
-let t = h/(1 - h)
-let mag = abs(t)
-let phase = 180/pi*cph(t)
-let f = real(frequency)
-
-* Crossing by linear interpolation. A loop that never falls through unity
-* leaves pm_deg at -999.
-let pm_deg = -999
-let ugf_mhz = 0
-let n = length(mag)
-let k = 0
-let found = 0
-while k < n - 1
-  if found = 0
-    if mag[k] >= 1
-      if mag[k+1] < 1
-        let a = (mag[k] - 1)/(mag[k] - mag[k+1])
-        let pm_deg = 180 + phase[k] + a*(phase[k+1] - phase[k])
-        let ugf_mhz = 1e-6*(f[k] + a*(f[k+1] - f[k]))
-        let found = 1
-      end
-    end
-  end
-  let k = k + 1
-end
-if mag[0] < 1
-  let pm_deg = -999
-end
-let dc_gain_db = db(mag[0])
-print pm_deg ugf_mhz dc_gain_db
+set wr_singlescale
+set wr_vecnames
+ac dec 40 100 10g
+wrdata loop.dat v(xbias.bottom) v(vrefn)
 .endc
 .end

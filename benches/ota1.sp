@@ -97,105 +97,28 @@ IVG    vg1n   vg1p   dc 0 ac {inject_vg}
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 
 * ------------------------------------------------------------------------------
 * Three runs: outputs, virtual grounds, common-mode reference
 * ------------------------------------------------------------------------------
-ac dec 20 100 10g
+* The sweeps start at 10 kHz because the DC servo closes a second loop through
+* both integrators below a few kilohertz. There the two-port return ratio is no
+* longer the amplifier's own, and its phase passes a notch.
+ac dec 40 10k 10g
+wrdata inject_out.dat v(o1p) v(o1n) v(vg1p) v(vg1n)
+
 alterparam inject_out = 0
 alterparam inject_vg  = 1
 reset
-ac dec 20 100 10g
+ac dec 40 10k 10g
+wrdata inject_vg.dat v(o1p) v(o1n) v(vg1p) v(vg1n)
+
 alterparam inject_vg  = 0
 alterparam inject_cm  = 1
 reset
-ac dec 20 100 10g
-
-* ------------------------------------------------------------------------------
-* Differential return ratio at the OTA outputs
-* ------------------------------------------------------------------------------
-* Two shunt injections give the OTA gain a, the feedback factor b, both node
-* impedances and the admittance c between output and virtual ground, so the
-* return ratio is found without opening the loop or moving the bias point.
-let freq = real(ac1.frequency)
-let vo_a = ac1.v(o1p) - ac1.v(o1n)
-let vg_a = ac1.v(vg1p) - ac1.v(vg1n)
-let vo_b = ac2.v(o1p) - ac2.v(o1n)
-let vg_b = ac2.v(vg1p) - ac2.v(vg1n)
-let b    = vg_a / vo_a
-let a    = vo_b / vg_b
-let z_o  = vo_a / 2
-let z_g  = vg_b / 2
-let c    = 1 / (z_g * (a - 1 / b))
-let w    = 1 / (z_o * (1 - a * b))
-let t_dm = -b * (a * w + c) / (w + c * b)
-
-* ------------------------------------------------------------------------------
-* Common-mode return ratio from the reference input
-* ------------------------------------------------------------------------------
-* The error pair answers to the difference of its gates, so the sensed node's
-* response to the reference gives T/(1+T).
-let v_sense = ac3.v(x1.xota.cms)
-let t_cm    = v_sense / (ac3.v(vcm1) - v_sense)
-
-* ------------------------------------------------------------------------------
-* Crossovers
-* ------------------------------------------------------------------------------
-let loop_mag = mag(t_dm)
-let loop_ph  = ph(t_dm) * 180 / pi
-let points   = length(freq)
-let ugbw     = 0
-let margin   = 0
-let k = points - 1
-while k > 0
-  if loop_mag[k-1] >= 1
-    if loop_mag[k] < 1
-      let x0 = db(loop_mag[k-1])
-      let x1 = db(loop_mag[k])
-      let frac = x0 / (x0 - x1)
-      let ugbw = freq[k-1] * (freq[k] / freq[k-1]) ^ frac
-      let phase = loop_ph[k-1] + frac * (loop_ph[k] - loop_ph[k-1])
-      if phase > 0
-        let margin = phase - 180
-      else
-        let margin = phase + 180
-      end
-      break
-    end
-  end
-  let k = k - 1
-end
-let ugbw_mhz = ugbw / 1e6
-let pm_deg   = margin
-let dc_gain_db = db(mag(a[0]))
-
-let loop_mag = mag(t_cm)
-let loop_ph  = ph(t_cm) * 180 / pi
-let margin   = 0
-let k = points - 1
-while k > 0
-  if loop_mag[k-1] >= 1
-    if loop_mag[k] < 1
-      let x0 = db(loop_mag[k-1])
-      let x1 = db(loop_mag[k])
-      let frac = x0 / (x0 - x1)
-      let cm_ugbw = freq[k-1] * (freq[k] / freq[k-1]) ^ frac
-      let phase = loop_ph[k-1] + frac * (loop_ph[k] - loop_ph[k-1])
-      if phase > 0
-        let margin = phase - 180
-      else
-        let margin = phase + 180
-      end
-      break
-    end
-  end
-  let k = k - 1
-end
-let cm_pm_deg = margin
-
-echo "ugbw_mhz = $&ugbw_mhz"
-echo "pm_deg = $&pm_deg"
-echo "cm_pm_deg = $&cm_pm_deg"
-echo "dc_gain_db = $&dc_gain_db"
+ac dec 40 10k 10g
+wrdata inject_cm.dat v(x1.xota.cms) v(vcm1)
 .endc
 .end

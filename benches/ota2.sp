@@ -6,6 +6,7 @@ ota2 loop gains in the second integrator
 
 .include $ROOT/cells/integrator1.spice
 .include $ROOT/cells/integrator2.spice
+.include $ROOT/cells/quantizer.spice
 
 .param vcm_level  = {(vrefp + vrefn) / 2}
 .param dc_input   = 0
@@ -67,8 +68,6 @@ XD2U5  lo hi lo hi vg2p vg2n vbp vbpc vbn vbnc vdd 0 dac2_unit
 XD2U6  lo hi lo hi vg2p vg2n vbp vbpc vbn vbnc vdd 0 dac2_unit
 XRSP   o2p    qp     0      sky130_fd_pr__res_high_po w=1 l=11.2
 XRSN   o2n    qn     0      sky130_fd_pr__res_high_po w=1 l=11.2
-CQP    qp     0      0.2p                        $ quantizer input, estimate
-CQN    qn     0      0.2p                        $ quantizer input, estimate
 * ELD DAC at full code, the heaviest load on OTA2's output stage
 XELD0  hi lo hi lo qp qn vbpe vbpce vbne vbnce vdd 0 eld_unit
 XELD1  hi lo hi lo qp qn vbpe vbpce vbne vbnce vdd 0 eld_unit
@@ -77,6 +76,32 @@ XELD3  hi lo hi lo qp qn vbpe vbpce vbne vbnce vdd 0 eld_unit
 XELD4  hi lo hi lo qp qn vbpe vbpce vbne vbnce vdd 0 eld_unit
 XELD5  hi lo hi lo qp qn vbpe vbpce vbne vbnce vdd 0 eld_unit
 XELD6  hi lo hi lo qp qn vbpe vbpce vbne vbnce vdd 0 eld_unit
+
+* ------------------------------------------------------------------------------
+* Quantizer
+* ------------------------------------------------------------------------------
+* The clock rests low through the real buffer, so every latch sits in precharge
+* and the AC operating point holds no metastable node. The ladder midpoint stays
+* inside the quantizer to keep the CM test signal on OTA2's reference alone.
+VCLK   clks   0      0
+RCLK   clks   clk    100
+XCLK   clk    clki   clkib  vdd    0      clock_buffer
+VLOW   low    0      0
+RLOW   low    ctrl0  1k                          $ TEST, HALF and the lower trim bits
+VHIGH  high   0      {vdd}
+RHIGH  high   ctrl1  1k                          $ trim MSBs, code 8 on every comparator
+XQ     qp qn vrefp vrefn vcmq clki clkib ctrl0 ctrl0
++ ctrl0 ctrl0 ctrl0 ctrl1  ctrl0 ctrl0 ctrl0 ctrl1  ctrl0 ctrl0 ctrl0 ctrl1  ctrl0 ctrl0 ctrl0 ctrl1
++ ctrl0 ctrl0 ctrl0 ctrl1  ctrl0 ctrl0 ctrl0 ctrl1  ctrl0 ctrl0 ctrl0 ctrl1
++ ibq cmp0 cmp1 cmp2 cmp3 cmp4 cmp5 cmp6 vdd 0 quantizer
+* retiming latch inputs of the DAC driver
+CL0    cmp0   0      5f
+CL1    cmp1   0      5f
+CL2    cmp2   0      5f
+CL3    cmp3   0      5f
+CL4    cmp4   0      5f
+CL5    cmp5   0      5f
+CL6    cmp6   0      5f
 
 * ------------------------------------------------------------------------------
 * DC servo
@@ -97,105 +122,28 @@ IVG    vg2n   vg2p   dc 0 ac {inject_vg}
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 
 * ------------------------------------------------------------------------------
 * Three runs: outputs, virtual grounds, common-mode reference
 * ------------------------------------------------------------------------------
-ac dec 20 100 10g
+* The sweeps start at 10 kHz because the DC servo closes a second loop through
+* both integrators below a few kilohertz. There the two-port return ratio is no
+* longer the amplifier's own, and its phase passes a notch.
+ac dec 40 10k 10g
+wrdata inject_out.dat v(o2p) v(o2n) v(vg2p) v(vg2n)
+
 alterparam inject_out = 0
 alterparam inject_vg  = 1
 reset
-ac dec 20 100 10g
+ac dec 40 10k 10g
+wrdata inject_vg.dat v(o2p) v(o2n) v(vg2p) v(vg2n)
+
 alterparam inject_vg  = 0
 alterparam inject_cm  = 1
 reset
-ac dec 20 100 10g
-
-* ------------------------------------------------------------------------------
-* Differential return ratio at the OTA outputs
-* ------------------------------------------------------------------------------
-* Two shunt injections give the OTA gain a, the feedback factor b, both node
-* impedances and the admittance c between output and virtual ground, so the
-* return ratio is found without opening the loop or moving the bias point.
-let freq = real(ac1.frequency)
-let vo_a = ac1.v(o2p) - ac1.v(o2n)
-let vg_a = ac1.v(vg2p) - ac1.v(vg2n)
-let vo_b = ac2.v(o2p) - ac2.v(o2n)
-let vg_b = ac2.v(vg2p) - ac2.v(vg2n)
-let b    = vg_a / vo_a
-let a    = vo_b / vg_b
-let z_o  = vo_a / 2
-let z_g  = vg_b / 2
-let c    = 1 / (z_g * (a - 1 / b))
-let w    = 1 / (z_o * (1 - a * b))
-let t_dm = -b * (a * w + c) / (w + c * b)
-
-* ------------------------------------------------------------------------------
-* Common-mode return ratio from the reference input
-* ------------------------------------------------------------------------------
-* The error pair answers to the difference of its gates, so the sensed node's
-* response to the reference gives T/(1+T).
-let v_sense = ac3.v(x2.xota.cms)
-let t_cm    = v_sense / (ac3.v(vcm2) - v_sense)
-
-* ------------------------------------------------------------------------------
-* Crossovers
-* ------------------------------------------------------------------------------
-let loop_mag = mag(t_dm)
-let loop_ph  = ph(t_dm) * 180 / pi
-let points   = length(freq)
-let ugbw     = 0
-let margin   = 0
-let k = points - 1
-while k > 0
-  if loop_mag[k-1] >= 1
-    if loop_mag[k] < 1
-      let x0 = db(loop_mag[k-1])
-      let x1 = db(loop_mag[k])
-      let frac = x0 / (x0 - x1)
-      let ugbw = freq[k-1] * (freq[k] / freq[k-1]) ^ frac
-      let phase = loop_ph[k-1] + frac * (loop_ph[k] - loop_ph[k-1])
-      if phase > 0
-        let margin = phase - 180
-      else
-        let margin = phase + 180
-      end
-      break
-    end
-  end
-  let k = k - 1
-end
-let ugbw_mhz = ugbw / 1e6
-let pm_deg   = margin
-let dc_gain_db = db(mag(a[0]))
-
-let loop_mag = mag(t_cm)
-let loop_ph  = ph(t_cm) * 180 / pi
-let margin   = 0
-let k = points - 1
-while k > 0
-  if loop_mag[k-1] >= 1
-    if loop_mag[k] < 1
-      let x0 = db(loop_mag[k-1])
-      let x1 = db(loop_mag[k])
-      let frac = x0 / (x0 - x1)
-      let cm_ugbw = freq[k-1] * (freq[k] / freq[k-1]) ^ frac
-      let phase = loop_ph[k-1] + frac * (loop_ph[k] - loop_ph[k-1])
-      if phase > 0
-        let margin = phase - 180
-      else
-        let margin = phase + 180
-      end
-      break
-    end
-  end
-  let k = k - 1
-end
-let cm_pm_deg = margin
-
-echo "ugbw_mhz = $&ugbw_mhz"
-echo "pm_deg = $&pm_deg"
-echo "cm_pm_deg = $&cm_pm_deg"
-echo "dc_gain_db = $&dc_gain_db"
+ac dec 40 10k 10g
+wrdata inject_cm.dat v(x2.xota.cms) v(vcm2)
 .endc
 .end
