@@ -6,8 +6,10 @@ PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 INPUT   ?= 0.25
 CORNER  ?= tt
+JOBS    ?= 8
+CROSSED := ff_1v62_hot,ss_1v98_cold,ss_low_rc,ff_high_rc,sf,fs
 
-.PHONY: all convert unit signoff test clean
+.PHONY: all convert unit signoff test crossed mismatch clean
 
 all: convert
 
@@ -25,6 +27,22 @@ signoff:
 	done
 
 test: unit signoff
+
+# ------------------------------------------------------------------------------
+# Recorded runs outside CI
+# ------------------------------------------------------------------------------
+
+# each block's shortest testbench at crossed process, supply, temperature and RC
+crossed:
+	signoff sim sweeps/crossed.toml ota1 ota2 bias startup isolation qswitch \
+	    --corner $(CROSSED) -j $(JOBS) --out build/sweeps/crossed
+	signoff sim sweeps/crossed.toml trim --corner sf,fs --samples 2 -j $(JOBS) \
+	    --out build/sweeps/crossed_trim
+
+# whole modulator at tt with four fixed mismatch seeds
+mismatch:
+	signoff sim sweeps/mismatch.toml dc --corner tt --samples 4 -j $(JOBS) \
+	    --out build/sweeps/mismatch
 
 clean:
 	rm -rf build

@@ -61,7 +61,7 @@ Xmod vdd 0 vrefp vrefn inp inn clk test half
 .control
 set num_threads=1
 save v(vdd) v(vrefp) v(vrefn) i(vdd) i(vrefp_src) i(vrefn_src) v(vcm) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(xmod.out1p) v(xmod.out1n) v(xmod.out2p) v(xmod.out2n)
-tran 0.1n 9.35u 0 1n
+tran 0.1n 9.35u 0 2n
 let out1p = v(xmod.out1p)
 let out1n = v(xmod.out1n)
 let out2p = v(xmod.out2p)
