@@ -1,8 +1,11 @@
 * ==============================================================================
-* integrator1.spice  first active-RC integrator around ota1
+* integrator1.spice  first integrator with its DAC1 units, drawn
 * ==============================================================================
 
-.subckt integrator1 INP INN VGP VGN OUTP OUTN VCM IBIAS VDD VSS
+.subckt integrator1 INP INN VGP VGN OUTP OUTN VCM IBIAS
++ D0 D1 D2 D3 D4 D5 D6 DB0 DB1 DB2 DB3 DB4 DB5 DB6
++ DP0 DP1 DP2 DP3 DP4 DP5 DP6 DPB0 DPB1 DPB2 DPB3 DPB4 DPB5 DPB6
++ VBP VBPC VBN VBNC VDD VSS
 
 * ------------------------------------------------------------------------------
 * Rin, two resistor units a side
@@ -24,11 +27,14 @@ XCN   VGN   OUTP  sky130_fd_pr__cap_mim_m3_1 w=45.15 l=45.15
 XOTA  VGP   VGN   OUTP  OUTN  VCM  IBIAS VDD VSS ota1
 
 * ------------------------------------------------------------------------------
-* Wire estimates
+* DAC1 into the virtual grounds
 * ------------------------------------------------------------------------------
-CWGP  VGP   VSS   10f   $ wire estimate
-CWGN  VGN   VSS   10f   $ wire estimate
-CWOP  OUTP  VSS   30f   $ wire estimate, with the bottom plate of C1
-CWON  OUTN  VSS   30f   $ wire estimate, with the bottom plate of C1
+XD1U0 D0 DB0 DP0 DPB0 VGP VGN VBP VBPC VBN VBNC VDD VSS dac1_unit
+XD1U1 D1 DB1 DP1 DPB1 VGP VGN VBP VBPC VBN VBNC VDD VSS dac1_unit
+XD1U2 D2 DB2 DP2 DPB2 VGP VGN VBP VBPC VBN VBNC VDD VSS dac1_unit
+XD1U3 D3 DB3 DP3 DPB3 VGP VGN VBP VBPC VBN VBNC VDD VSS dac1_unit
+XD1U4 D4 DB4 DP4 DPB4 VGP VGN VBP VBPC VBN VBNC VDD VSS dac1_unit
+XD1U5 D5 DB5 DP5 DPB5 VGP VGN VBP VBPC VBN VBNC VDD VSS dac1_unit
+XD1U6 D6 DB6 DP6 DPB6 VGP VGN VBP VBPC VBN VBNC VDD VSS dac1_unit
 
 .ends integrator1

@@ -16,7 +16,10 @@ XCLK   CLK clki clkib VDD VSS clock_buffer
 * ------------------------------------------------------------------------------
 * Loop filter
 * ------------------------------------------------------------------------------
-XINT1  INP   INN   vg1p vg1n out1p out1n VCM ib1 VDD VSS integrator1
+XINT1  INP   INN   vg1p vg1n out1p out1n VCM ib1
++ DOUT0 DOUT1 DOUT2 DOUT3 DOUT4 DOUT5 DOUT6 db0 db1 db2 db3 db4 db5 db6
++ dp0 dp1 dp2 dp3 dp4 dp5 dp6 dpb0 dpb1 dpb2 dpb3 dpb4 dpb5 dpb6
++ vbp vbpc vbn vbnc VDD VSS integrator1
 XINT2  out1p out1n vg2p vg2n out2p out2n VCM ib2 VDD VSS integrator2
 XRSP   out2p qp    VSS sky130_fd_pr__res_high_po w=1 l=11.2   $ Rs, 4 kOhm, with 0.2 pF of quantizer input a 0.8 ns pole
 XRSN   out2n qn    VSS sky130_fd_pr__res_high_po w=1 l=11.2
@@ -33,17 +36,6 @@ XDRV   CMP0 CMP1 CMP2 CMP3 CMP4 CMP5 CMP6 clki clkib TEST
 + db0 db1 db2 db3 db4 db5 db6
 + dp0 dp1 dp2 dp3 dp4 dp5 dp6
 + dpb0 dpb1 dpb2 dpb3 dpb4 dpb5 dpb6 VDD VSS dac_driver
-
-* ------------------------------------------------------------------------------
-* DAC1 into the first virtual grounds
-* ------------------------------------------------------------------------------
-XD1U0 DOUT0 db0 dp0 dpb0 vg1p vg1n vbp  vbpc  vbn  vbnc  VDD VSS dac1_unit
-XD1U1 DOUT1 db1 dp1 dpb1 vg1p vg1n vbp  vbpc  vbn  vbnc  VDD VSS dac1_unit
-XD1U2 DOUT2 db2 dp2 dpb2 vg1p vg1n vbp  vbpc  vbn  vbnc  VDD VSS dac1_unit
-XD1U3 DOUT3 db3 dp3 dpb3 vg1p vg1n vbp  vbpc  vbn  vbnc  VDD VSS dac1_unit
-XD1U4 DOUT4 db4 dp4 dpb4 vg1p vg1n vbp  vbpc  vbn  vbnc  VDD VSS dac1_unit
-XD1U5 DOUT5 db5 dp5 dpb5 vg1p vg1n vbp  vbpc  vbn  vbnc  VDD VSS dac1_unit
-XD1U6 DOUT6 db6 dp6 dpb6 vg1p vg1n vbp  vbpc  vbn  vbnc  VDD VSS dac1_unit
 
 * ------------------------------------------------------------------------------
 * DAC2 into the second virtual grounds

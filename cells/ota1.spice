@@ -51,10 +51,4 @@ XM12  ETAIL IBIAS VSS   VSS  sky130_fd_pr__nfet_01v8    w=8     l=1    ad=2.32  
 XM13  CTRL  CTRL  VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=3.3   l=1    ad=0.957  as=0.957  pd=7.18   ps=7.18   $ diode, mirrors into both CMFB loads
 XM14  EREF  EREF  VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=3.3   l=1    ad=0.957  as=0.957  pd=7.18   ps=7.18   $ diode, balances the pair
 
-* ------------------------------------------------------------------------------
-* Wire estimates
-* ------------------------------------------------------------------------------
-CWP   OUTP  VSS   20f   $ wire estimate
-CWN   OUTN  VSS   20f   $ wire estimate
-
 .ends ota1
