@@ -3,31 +3,30 @@
 # ==============================================================================
 
 PYTHON  ?= python3
-KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+KLAYOUT ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 INPUT   ?= 0.25
 CORNER  ?= tt
 JOBS    ?= 8
 CROSSED := ff_1v62_hot,ss_1v98_cold,ss_low_rc,ff_high_rc,sf,fs
 
-.PHONY: all convert unit signoff test crossed mismatch clean
+.PHONY: all convert layout unit signoff test crossed mismatch clean
 
 all: convert
 
 # whole modulator at one DC input, printing its mean code
-convert:
+convert: layout
 	signoff sim signoff/modulator.toml dc --corner $(CORNER) --at dc_input=$(INPUT)
 
 # drawn first integrator, from its placement script
-.PHONY: layout
 layout:
 	mkdir -p build/gds
-	$(KLAYOUT_PYTHON) layout/integrator1.py build/gds/integrator1.gds
+	$(KLAYOUT) layout/integrator1.py build/gds/integrator1.gds
 
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	@for config in $(CONFIGS); do \
 	    echo "==== signoff run $$config"; \
 	    signoff run $$config || exit 1; \
@@ -40,14 +39,14 @@ test: unit signoff
 # ------------------------------------------------------------------------------
 
 # each block's shortest testbench at crossed process, supply, temperature and RC
-crossed:
+crossed: layout
 	signoff sim sweeps/crossed.toml ota1 ota2 bias startup isolation qswitch \
 	    --corner $(CROSSED) -j $(JOBS) --out build/sweeps/crossed
 	signoff sim sweeps/crossed.toml trim --corner sf,fs --samples 2 -j $(JOBS) \
 	    --out build/sweeps/crossed_trim
 
 # whole modulator at tt with four fixed mismatch seeds
-mismatch:
+mismatch: layout
 	signoff sim sweeps/mismatch.toml dc --corner tt --samples 4 -j $(JOBS) \
 	    --out build/sweeps/mismatch
 

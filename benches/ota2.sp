@@ -44,15 +44,10 @@ RSN    sn     inn    100
 * ------------------------------------------------------------------------------
 * First integrator
 * ------------------------------------------------------------------------------
-X1     inp    inn    vg1p   vg1n   o1p    o1n    vcm1   ib1    vdd    0    integrator1
 * DAC1 at code 4 of 7, one unit of DC that the servo takes up
-XD1U0  hi lo hi lo vg1p vg1n vbp vbpc vbn vbnc vdd 0 dac1_unit
-XD1U1  hi lo hi lo vg1p vg1n vbp vbpc vbn vbnc vdd 0 dac1_unit
-XD1U2  hi lo hi lo vg1p vg1n vbp vbpc vbn vbnc vdd 0 dac1_unit
-XD1U3  hi lo hi lo vg1p vg1n vbp vbpc vbn vbnc vdd 0 dac1_unit
-XD1U4  lo hi lo hi vg1p vg1n vbp vbpc vbn vbnc vdd 0 dac1_unit
-XD1U5  lo hi lo hi vg1p vg1n vbp vbpc vbn vbnc vdd 0 dac1_unit
-XD1U6  lo hi lo hi vg1p vg1n vbp vbpc vbn vbnc vdd 0 dac1_unit
+X1     inp    inn    vg1p   vg1n   o1p    o1n    vcm1   ib1
++ hi hi hi hi lo lo lo  lo lo lo lo hi hi hi  hi hi hi hi lo lo lo  lo lo lo lo hi hi hi
++ vbp vbpc vbn vbnc vdd 0 integrator1
 
 * ------------------------------------------------------------------------------
 * Second integrator and quantizer input
