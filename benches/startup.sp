@@ -1,10 +1,11 @@
-startup testbench: bias and both integrators from power-up
+startup testbench: bias, integrators and quantizer from power-up
 * ==============================================================================
-* startup.sp  power-up of the bias block and both integrators
+* startup.sp  power-up of the bias block, integrators and quantizer
 * ==============================================================================
 
 .include $ROOT/cells/integrator1.spice
 .include $ROOT/cells/integrator2.spice
+.include $ROOT/cells/quantizer.spice
 
 * ------------------------------------------------------------------------------
 * Supply and references, all nodes from 0 V with a 1 us ramp
@@ -17,9 +18,7 @@ Vrefn_src  vrefn_s  0  PWL(0 0 1u {vrefn})
 Rrefn      vrefn_s  vrefn  10
 Crefn      vrefn    0  100p
 
-XLADDER  vrefp vrefn t5 t6 t7 vcm t9 t10 t11 0 quantizer_ladder
 XBIAS    vrefp vrefn ib1 ib2 ibq vbp vbpc vbn vbnc vbpe vbpce vbne vbnce vdd 0 bias
-XQBIAS   ibq qvbp qvbpc vcm vdd 0 quantizer_bias
 
 * ------------------------------------------------------------------------------
 * Loop filter with a zero input through 100 Ohm
@@ -38,15 +37,38 @@ RL2P   vg2p  out2n  200k
 RL2N   vg2n  out2p  200k
 XRSP   out2p qp  0 sky130_fd_pr__res_high_po w=1 l=11.2
 XRSN   out2n qn  0 sky130_fd_pr__res_high_po w=1 l=11.2
-CQP    qp    0  0.2p   $ quantizer input, estimate
-CQN    qn    0  0.2p
+
+* ------------------------------------------------------------------------------
+* Quantizer, clocked from 1.1 us, trim code 8, TEST and HALF low
+* ------------------------------------------------------------------------------
+Vclk   clk_s  0  PULSE(0 {vdd} 1.1u 0.2n 0.2n 12.3n 25n)
+Rclk   clk_s  clk  50
+Vone   one_s  0  PWL(0 0 1u {vdd})
+Rone   one_s  one  1k
+Vzero  zero   0  0
+Rtest  zero   test  1k
+Rhalf  zero   half  1k
+XCLK   clk clki clkib vdd 0 clock_buffer
+XQ     qp qn vrefp vrefn vcm clki clkib test half
++ zero zero zero one zero zero zero one zero zero zero one zero zero zero one zero zero zero one zero zero zero one zero zero zero one
++ ibq cmp0 cmp1 cmp2 cmp3 cmp4 cmp5 cmp6 vdd 0 quantizer
+CWQP   qp    0  20f   $ wire estimates as in the modulator
+CWQN   qn    0  20f
+CWVCM  vcm   0  50f
+CCMP0  cmp0  0  5f    $ retiming gate input, estimate
+CCMP1  cmp1  0  5f
+CCMP2  cmp2  0  5f
+CCMP3  cmp3  0  5f
+CCMP4  cmp4  0  5f
+CCMP5  cmp5  0  5f
+CCMP6  cmp6  0  5f
 
 * ------------------------------------------------------------------------------
 * DAC switch lines
 * ------------------------------------------------------------------------------
-* Units 0 and 1 of each DAC hold opposite codes, so their currents cancel and
-* unit 0 of DAC1 can be measured at its supply and ground pins. The other units
-* toggle every cycle from 1.1 us, so the open loop does not integrate to a rail.
+* Units 0 and 1 of each DAC hold opposite codes, so their currents cancel, and
+* unit 0 of each DAC has its own supply and ground pins. The other units toggle
+* every cycle from 1.1 us, so the open loop does not integrate to a rail.
 Vhi    hi_s  0  PWL(0 0 1u {vdd})
 Rhi    hi_s  hi  1k
 Vlo    lo    0  0
@@ -54,23 +76,27 @@ Vd     d_s   0  PULSE(0 {vdd} 1.1u 0.2n 0.2n 12.3n 25n)
 Rd     d_s   d   100
 Vdb    db_s  0  PULSE(0 {vdd} 1.1125u 0.2n 0.2n 12.3n 25n)
 Rdb    db_s  db  100
-Vmeas  vdd   vdd_unit 0
-Vmeasn gnd_unit 0 0
-XD1U0 hi lo hi lo vg1p vg1n vbp vbpc vbn vbnc vdd_unit gnd_unit dac1_unit
+Vsrc1  vdd      vdd_d1  0
+Vsnk1  gnd_d1   0       0
+Vsrc2  vdd      vdd_d2  0
+Vsnk2  gnd_d2   0       0
+Vsrce  vdd      vdd_e   0
+Vsnke  gnd_e    0       0
+XD1U0 hi lo hi lo vg1p vg1n vbp vbpc vbn vbnc vdd_d1 gnd_d1 dac1_unit
 XD1U1 lo hi lo hi vg1p vg1n vbp vbpc vbn vbnc vdd 0 dac1_unit
 XD1U2 d db d db vg1p vg1n vbp vbpc vbn vbnc vdd 0 dac1_unit
 XD1U3 d db d db vg1p vg1n vbp vbpc vbn vbnc vdd 0 dac1_unit
 XD1U4 d db d db vg1p vg1n vbp vbpc vbn vbnc vdd 0 dac1_unit
 XD1U5 d db d db vg1p vg1n vbp vbpc vbn vbnc vdd 0 dac1_unit
 XD1U6 d db d db vg1p vg1n vbp vbpc vbn vbnc vdd 0 dac1_unit
-XD2U0 hi lo hi lo vg2p vg2n vbp vbpc vbn vbnc vdd 0 dac2_unit
+XD2U0 hi lo hi lo vg2p vg2n vbp vbpc vbn vbnc vdd_d2 gnd_d2 dac2_unit
 XD2U1 lo hi lo hi vg2p vg2n vbp vbpc vbn vbnc vdd 0 dac2_unit
 XD2U2 d db d db vg2p vg2n vbp vbpc vbn vbnc vdd 0 dac2_unit
 XD2U3 d db d db vg2p vg2n vbp vbpc vbn vbnc vdd 0 dac2_unit
 XD2U4 d db d db vg2p vg2n vbp vbpc vbn vbnc vdd 0 dac2_unit
 XD2U5 d db d db vg2p vg2n vbp vbpc vbn vbnc vdd 0 dac2_unit
 XD2U6 d db d db vg2p vg2n vbp vbpc vbn vbnc vdd 0 dac2_unit
-XELD0 hi lo hi lo qp qn vbpe vbpce vbne vbnce vdd 0 eld_unit
+XELD0 hi lo hi lo qp qn vbpe vbpce vbne vbnce vdd_e gnd_e eld_unit
 XELD1 lo hi lo hi qp qn vbpe vbpce vbne vbnce vdd 0 eld_unit
 XELD2 d db d db qp qn vbpe vbpce vbne vbnce vdd 0 eld_unit
 XELD3 d db d db qp qn vbpe vbpce vbne vbnce vdd 0 eld_unit
@@ -78,77 +104,22 @@ XELD4 d db d db qp qn vbpe vbpce vbne vbnce vdd 0 eld_unit
 XELD5 d db d db qp qn vbpe vbpce vbne vbnce vdd 0 eld_unit
 XELD6 d db d db qp qn vbpe vbpce vbne vbnce vdd 0 eld_unit
 
-* KLU cuts the matrix factor time of this size of netlist by about half
-.option klu
+* KLU is left off. With the seven comparators in the netlist it took fifteen
+* times as long as the default solver over the supply ramp, and longer after it.
 
+* ------------------------------------------------------------------------------
+* Run, 12.5 us
+* ------------------------------------------------------------------------------
+* The run is long enough to show a settling time of 10.6 us after the supply
+* reaches 90%, with 1 us of hold behind it. startup_post.py reads startup.dat
+* and prints every figure.
 .control
 set num_threads=1
-save v(vdd) v(vrefp) v(vrefn) v(vcm) i(vmeas) i(vmeasn) v(xbias.bottom) v(out1p) v(out1n) v(out2p) v(out2n)
-tran 1n 14u 0 2n
-
-* ------------------------------------------------------------------------------
-* Levels over the last clock cycle
-* ------------------------------------------------------------------------------
-let across = v(vrefp) - v(xbias.bottom)
-let reference = v(vrefp) - v(vrefn)
-meas tran across_end avg across from=13.975u to=14u
-meas tran reference_end avg reference from=13.975u to=14u
-let cm1 = (v(out1p) + v(out1n)) / 2 - v(vcm)
-let cm2 = (v(out2p) + v(out2n)) / 2 - v(vcm)
-meas tran cm1_end avg cm1 from=13.975u to=14u
-meas tran cm2_end avg cm2 from=13.975u to=14u
-let diff2 = v(out2p) - v(out2n)
-meas tran diff2_end avg diff2 from=13.975u to=14u
-let bias_ratio = across_end / reference_end
-let ota1_cm_error_mv = abs(cm1_end) * 1e3
-let ota2_cm_error_mv = abs(cm2_end) * 1e3
-
-echo "bias_ratio = $&bias_ratio"
-echo "ota1_cm_error_mv = $&ota1_cm_error_mv"
-echo "ota2_cm_error_mv = $&ota2_cm_error_mv"
-
-* ------------------------------------------------------------------------------
-* DAC reference current: DAC1 unit 0, source and sink side
-* ------------------------------------------------------------------------------
-* Each edge of the toggling units kicks unit 0's pins for about a nanosecond, so
-* the currents are averaged over each 25 ns clock cycle through their integrals,
-* which are exact on the simulator's own time points.
-let charge_source = integ(i(vmeas))
-let charge_sink = integ(i(vmeasn))
-let supply = v(vdd)
-linearize charge_source charge_sink supply
-let points = length(charge_source)
-let cycle = 25
-let source = (charge_source[cycle, points - 1] - charge_source[0, points - cycle - 1]) / 25n
-let sink = (charge_sink[cycle, points - 1] - charge_sink[0, points - cycle - 1]) / 25n
-let late = time[cycle, points - 1]
-let count = length(source)
-let index = vector(count)
-let final_source = source[count - 1]
-let final_sink = sink[count - 1]
-let out_source = abs(source - final_source) gt (0.01 * abs(final_source))
-let out_sink = abs(sink - final_sink) gt (0.01 * abs(final_sink))
-let last_out = vecmax(out_source * index)
-let last_sink = vecmax(out_sink * index)
-if last_sink > last_out
-  let last_out = last_sink
-end
-let grid = vector(points)
-let below = supply lt (0.9 * supply[points - 1])
-let first_in = vecmax(below * grid) + 1
-let bias_settle_us = (late[last_out] - time[first_in]) * 1e6
-* A unit current under a quarter of its 3.57 uA means the bias never started.
-if abs(final_source) < 0.9e-6
-  let bias_settle_us = 1000
-end
-if abs(final_sink) < 0.9e-6
-  let bias_settle_us = 1000
-end
-let unit_source_ua = final_source * 1e6
-let unit_sink_ua = final_sink * 1e6
-echo "bias_settle_us = $&bias_settle_us"
-echo "unit_source_ua = $&unit_source_ua"
-echo "unit_sink_ua = $&unit_sink_ua"
+save v(vdd) v(vrefp) v(vrefn) v(xbias.bottom) v(vcm) v(out1p) v(out1n) v(out2p) v(out2n) i(vsrc1) i(vsnk1) i(vsrc2) i(vsnk2) i(vsrce) i(vsnke)
+tran 1n 12.5u 0 2n
+set wr_singlescale
+set wr_vecnames
+wrdata startup.dat v(vdd) v(vrefp) v(vrefn) v(xbias.bottom) v(vcm) v(out1p) v(out1n) v(out2p) v(out2n) i(vsrc1) i(vsnk1) i(vsrc2) i(vsnk2) i(vsrce) i(vsnke)
 .endc
 
 .end

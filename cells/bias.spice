@@ -25,11 +25,16 @@ XRB14 rb13  bottom VSS sky130_fd_pr__res_high_po w=1 l=30
 * ------------------------------------------------------------------------------
 * Error amplifier, PMOS input at the VREFN level
 * ------------------------------------------------------------------------------
-XAT  tail VBO   VDD  VDD sky130_fd_pr__pfet_01v8     w=7.2 l=4  ad=2.088 as=2.088 pd=14.98 ps=14.98 ; 4 uA tail, 0.4 of the VBO diode
-XA1  drive VREFN tail VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=1  ad=2.9 as=2.9 pd=20.58 ps=20.58     ; lvt so the tail keeps headroom at 1.62 V
-XA2  fold bottom tail VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=1  ad=2.9 as=2.9 pd=20.58 ps=20.58     ; matches XA1
-XAL2 fold fold  VSS  VSS sky130_fd_pr__nfet_01v8     w=6.8 l=8  ad=1.972 as=1.972 pd=14.18 ps=14.18 ; current density of XREF, zero systematic offset
-XAL1 drive fold VSS  VSS sky130_fd_pr__nfet_01v8     w=6.8 l=8  ad=1.972 as=1.972 pd=14.18 ps=14.18 ; matches XAL2
+* The tail is twice what the loop gain needs, and one resistor unit in each
+* source takes the pair's gm back to that of a 4 uA pair. The Miller slew rate
+* after power-up doubles while the crossover stays close to where it was.
+XAT  tail  VBO    VDD  VDD sky130_fd_pr__pfet_01v8     w=14.4 l=4 ad=4.176 as=4.176 pd=29.18 ps=29.18 ; 8 uA tail, 0.8 of the VBO diode
+XRD1 tail  src1   VSS      sky130_fd_pr__res_high_po w=1 l=30                                           ; source degeneration
+XRD2 tail  src2   VSS      sky130_fd_pr__res_high_po w=1 l=30                                           ; matches XRD1
+XA1  drive VREFN  src1 VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58         ; lvt so the tail keeps headroom at 1.62 V
+XA2  fold  bottom src2 VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58         ; matches XA1
+XAL2 fold  fold   VSS  VSS sky130_fd_pr__nfet_01v8     w=13.6 l=8 ad=3.944 as=3.944 pd=28.18 ps=28.18 ; current density of XREF, zero systematic offset
+XAL1 drive fold   VSS  VSS sky130_fd_pr__nfet_01v8     w=13.6 l=8 ad=3.944 as=3.944 pd=28.18 ps=28.18 ; matches XAL2
 
 * Miller compensation around XREF
 XCC  comp bottom sky130_fd_pr__cap_mim_m3_1 w=39 l=39                                              ; 3 pF sets the loop crossover
@@ -58,7 +63,7 @@ XPNC VBNC  VBO VDD VDD sky130_fd_pr__pfet_01v8 w=6.4 l=4 ad=1.856 as=1.856 pd=13
 XPNE VBNCE VBO VDD VDD sky130_fd_pr__pfet_01v8 w=10.5 l=4 ad=3.045 as=3.045 pd=21.58 ps=21.58     ; 5.86 uA for VBNCE
 
 * ------------------------------------------------------------------------------
-* DAC1 and DAC2 gates: cascoded replicas, eight DAC1 units on VBP
+* DAC1 and DAC2 gates: cascoded replicas, eight DAC1 units on VBP, twelve on VBN
 * ------------------------------------------------------------------------------
 XRP1  rp1 VBP VDD VDD sky130_fd_pr__pfet_01v8     w=62 l=8 ad=17.98 as=17.98 pd=124.58 ps=124.58    ; four DAC1 sources at a quarter of their area
 XRP1B rp1 VBP VDD VDD sky130_fd_pr__pfet_01v8     w=62 l=8 ad=17.98 as=17.98 pd=124.58 ps=124.58    ; second four, kept to the same model bin
@@ -67,15 +72,16 @@ XRP2B rp2 VBP rp1 VDD sky130_fd_pr__pfet_01v8     w=62 l=8 ad=17.98 as=17.98 pd=
 XRP3  VBP VBPC rp2 VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58     ; four DAC1 cascodes
 XRP3B VBP VBPC rp2 VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
-XCP1 cp1 VBP VDD VDD sky130_fd_pr__pfet_01v8     w=62 l=8 ad=17.98 as=17.98 pd=124.58 ps=124.58    ; copy that feeds the NMOS replica
-XCP2 cp2 VBP cp1 VDD sky130_fd_pr__pfet_01v8     w=62 l=8 ad=17.98 as=17.98 pd=124.58 ps=124.58    ; second half of the stack
-XCP3 VBN VBPC cp2 VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58     ; cascode
+* The sink replica takes its current from the VBO diode, so VBN settles with
+* VBP instead of after it. It is a stack of four like the unit sinks, because a
+* stack of two L = 8 um devices carried 5% more per unit than the units.
+XVN  VBN VBO  VDD VDD sky130_fd_pr__pfet_01v8     w=76.3 l=4 ad=22.13 as=22.13 pd=153.18 ps=153.18   ; 42.4 uA, twelve DAC1 sinks
 
-XRN5 VBN VBNC rn4 VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58         ; four DAC1 cascodes
-XRN4 rn4 VBN rn3 VSS sky130_fd_pr__nfet_01v8 w=40 l=11 ad=11.6 as=11.6 pd=80.58 ps=80.58             ; four DAC1 sinks at a quarter of their area, same sink current
-XRN3 rn3 VBN rn2 VSS sky130_fd_pr__nfet_01v8 w=40 l=11 ad=11.6 as=11.6 pd=80.58 ps=80.58           ; stack of four
-XRN2 rn2 VBN rn1 VSS sky130_fd_pr__nfet_01v8 w=40 l=11 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XRN1 rn1 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=11 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XRN5 VBN VBNC rn4 VSS sky130_fd_pr__nfet_01v8_lvt w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58     ; twelve DAC1 cascodes
+XRN4 rn4 VBN  rn3 VSS sky130_fd_pr__nfet_01v8     w=87.75 l=8 ad=25.45 as=25.45 pd=176.08 ps=176.08 ; twelve DAC1 sinks, L = 8 in each of four
+XRN3 rn3 VBN  rn2 VSS sky130_fd_pr__nfet_01v8     w=87.75 l=8 ad=25.45 as=25.45 pd=176.08 ps=176.08
+XRN2 rn2 VBN  rn1 VSS sky130_fd_pr__nfet_01v8     w=87.75 l=8 ad=25.45 as=25.45 pd=176.08 ps=176.08
+XRN1 rn1 VBN  VSS VSS sky130_fd_pr__nfet_01v8     w=87.75 l=8 ad=25.45 as=25.45 pd=176.08 ps=176.08
 
 * Cascode gates sit 13 resistor units from the rail, so each source device keeps
 * 13/28 of VREFP - VREFN (0.46 V) across it at every corner.
@@ -152,16 +158,37 @@ XSU1 kick VSS   VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=
 XSU2 kick drive VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58            ; drive sense
 XSU3 VBO  kick  VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58            ; start-up current into the VBO diode
 
-
-* VBP rises with VDD through the source gates of every unit, and XNP and XNPB
-* alone would take about 4 us to pull it down. XSB3 pulls it down hard until
-* XSS1, a small copy of the unit sources, carries more than the 0.91 uA of XSS2,
-* which is 91% of its own share at the final VBP.
+* VBP rises with VDD through the source gates of every unit. XSB3 pulls it down
+* until XSS1, a small copy of the unit sources, carries more than XSS2, a copy
+* of XREF. The two sit in other width bins than the devices they copy, so their
+* ratio is set from simulation: XSS1 carries 1.1 times XSS2 at the final VBP at
+* ss_hot and ff_cold, and the boost lets go at about 90% of the unit current.
 XSB1 boost VSS   VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58    ; weak pull-up
 XSB2 boost sense VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58          ; releases the boost
-XSB3 VBP   boost VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58          ; VBP pull-down, long to limit overshoot
-XSS1 sense VBP   VDD VDD sky130_fd_pr__pfet_01v8 w=2.6 l=8 ad=0.754 as=0.754 pd=6.18 ps=6.18      ; 1 uA at the final VBP, unit density
-XSS2 sense drive VSS VSS sky130_fd_pr__nfet_01v8 w=3.1 l=8 ad=0.899 as=0.899 pd=6.78 ps=6.78      ; 0.91 uA copy of XREF
+XSB3 VBP   boost VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58          ; VBP pull-down, long to limit overshoot
+XSS1 sense VBP   VDD VDD sky130_fd_pr__pfet_01v8 w=2.6 l=8 ad=0.754 as=0.754 pd=6.18 ps=6.18      ; copy of the unit sources
+XSS2 sense drive VSS VSS sky130_fd_pr__nfet_01v8 w=4.9 l=8 ad=1.421 as=1.421 pd=10.38 ps=10.38    ; copy of XREF
 Csense sense VSS 20f                                                                              ; wire estimate
+
+* VBN starts at 0 V. The follower XSN3 lifts it until XSN1, a two-device copy
+* of the unit sinks, outruns XSN2, a copy of the VBO diode (1.12 to 1.19 times
+* XSN2 at the final VBN). XSN3 is then held about 0.6 V below its source.
+XSN1  nsense VBN    sn1 VSS sky130_fd_pr__nfet_01v8 w=7 l=20 ad=2.03 as=2.03 pd=14.58 ps=14.58     ; copy of the unit sinks
+XSN1B sn1    VBN    VSS VSS sky130_fd_pr__nfet_01v8 w=7 l=20 ad=2.03 as=2.03 pd=14.58 ps=14.58
+XSN2  nsense VBO    VDD VDD sky130_fd_pr__pfet_01v8 w=3.9 l=4 ad=1.131 as=1.131 pd=8.38 ps=8.38     ; copy of the VBO diode
+XSN3  VDD    nsense VBN VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58         ; VBN pull-up
+Cnsense nsense VSS 20f                                                                            ; wire estimate
+
+* VBPE starts at VDD like VBP, and its own 5.86 uA would take about 1.3 us to
+* pull it down. XEB3 helps until XSE1, a copy of the ELD source, carries more
+* than XSE2 and XSE3, a copy of XREF (1.1 times at the final VBPE). A pull-down
+* on the VBP boost held VBPE 0.1 V low for 0.4 us, so VBPE has its own.
+XEB1 eboost VSS    VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58   ; weak pull-up
+XEB2 eboost esense VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58         ; releases the boost
+XEB3 VBPE   eboost VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42   ; VBPE pull-down
+XSE1 esense VBPE   VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58         ; copy of the ELD source
+XSE2 esense drive  se1 VSS sky130_fd_pr__nfet_01v8 w=7 l=12 ad=2.03 as=2.03 pd=14.58 ps=14.58     ; copy of XREF
+XSE3 se1    drive  VSS VSS sky130_fd_pr__nfet_01v8 w=7 l=12 ad=2.03 as=2.03 pd=14.58 ps=14.58
+Cesense esense VSS 20f                                                                            ; wire estimate
 
 .ends bias
