@@ -26,7 +26,10 @@ XBIAS    vrefp vrefn ib1 ib2 ibq vbp vbpc vbn vbnc vbpe vbpce vbne vbnce vdd 0 b
 Vin    in_s  0  PWL(0 0 1u 0.9)
 Rinp   in_s  inp  100
 Rinn   in_s  inn  100
-XINT1  inp   inn   vg1p vg1n out1p out1n vcm ib1 vdd 0 integrator1
+* DAC1 units 0 and 1 hold opposite codes and the other five toggle
+XINT1  inp   inn   vg1p vg1n out1p out1n vcm ib1
++ hi lo d d d d d  lo hi db db db db db  hi lo d d d d d  lo hi db db db db db
++ vbp vbpc vbn vbnc vdd 0 integrator1
 XINT2  out1p out1n vg2p vg2n out2p out2n vcm ib2 vdd 0 integrator2
 * The open loop has no DC feedback of its own, so offsets would rail the second
 * integrator within microseconds. 200 kOhm across each integrating capacitor
@@ -39,10 +42,12 @@ XRSP   out2p qp  0 sky130_fd_pr__res_high_po w=1 l=11.2
 XRSN   out2n qn  0 sky130_fd_pr__res_high_po w=1 l=11.2
 
 * ------------------------------------------------------------------------------
-* Quantizer, clocked from 1.1 us, trim code 8, TEST and HALF low
+* Quantizer, trim code 8, TEST and HALF low
 * ------------------------------------------------------------------------------
-Vclk   clk_s  0  PULSE(0 {vdd} 1.1u 0.2n 0.2n 12.3n 25n)
-Rclk   clk_s  clk  50
+* The clock is held low, so the latches rest in precharge and the quantizer
+* loads OTA2 as it does between decisions. Clocked, the seven comparators made
+* the run four times as long; the dc testbench powers up the clocked modulator.
+Vclk   clk    0  0
 Vone   one_s  0  PWL(0 0 1u {vdd})
 Rone   one_s  one  1k
 Vzero  zero   0  0
@@ -66,9 +71,11 @@ CCMP6  cmp6  0  5f
 * ------------------------------------------------------------------------------
 * DAC switch lines
 * ------------------------------------------------------------------------------
-* Units 0 and 1 of each DAC hold opposite codes, so their currents cancel, and
-* unit 0 of each DAC has its own supply and ground pins. The other units toggle
-* every cycle from 1.1 us, so the open loop does not integrate to a rail.
+* Units 0 and 1 of DAC2 and the ELD DAC hold opposite codes, so their currents
+* cancel, and unit 0 of each has its own supply and ground pins. The DAC1 units
+* sit inside the drawn integrator, so a ninth DAC1 unit on the same gate lines
+* is measured, with both outputs on VCM. The other units toggle every cycle
+* from 1.1 us, so the open loop does not integrate to a rail.
 Vhi    hi_s  0  PWL(0 0 1u {vdd})
 Rhi    hi_s  hi  1k
 Vlo    lo    0  0
@@ -82,13 +89,7 @@ Vsrc2  vdd      vdd_d2  0
 Vsnk2  gnd_d2   0       0
 Vsrce  vdd      vdd_e   0
 Vsnke  gnd_e    0       0
-XD1U0 hi lo hi lo vg1p vg1n vbp vbpc vbn vbnc vdd_d1 gnd_d1 dac1_unit
-XD1U1 lo hi lo hi vg1p vg1n vbp vbpc vbn vbnc vdd 0 dac1_unit
-XD1U2 d db d db vg1p vg1n vbp vbpc vbn vbnc vdd 0 dac1_unit
-XD1U3 d db d db vg1p vg1n vbp vbpc vbn vbnc vdd 0 dac1_unit
-XD1U4 d db d db vg1p vg1n vbp vbpc vbn vbnc vdd 0 dac1_unit
-XD1U5 d db d db vg1p vg1n vbp vbpc vbn vbnc vdd 0 dac1_unit
-XD1U6 d db d db vg1p vg1n vbp vbpc vbn vbnc vdd 0 dac1_unit
+XD1P  hi lo hi lo vcm vcm vbp vbpc vbn vbnc vdd_d1 gnd_d1 dac1_unit
 XD2U0 hi lo hi lo vg2p vg2n vbp vbpc vbn vbnc vdd_d2 gnd_d2 dac2_unit
 XD2U1 lo hi lo hi vg2p vg2n vbp vbpc vbn vbnc vdd 0 dac2_unit
 XD2U2 d db d db vg2p vg2n vbp vbpc vbn vbnc vdd 0 dac2_unit
