@@ -14,19 +14,25 @@ import numpy as np
 COMPARATORS = 7
 CODE_BITS = 4
 LSB_V = 0.125                  # ladder step between neighbouring thresholds
-TRIMMED_WINDOW_V = 0.0128      # switching point search, either side of the threshold
-UNTRIMMED_WINDOW_V = 0.0512
-RESOLUTION_V = 0.0002
+WINDOW_V = LSB_V / 2           # switching point search, either side of the threshold
+TRIMMED_RESOLUTION_V = 0.0005
+TRIMMED_SPAN_V = 0.008         # first search around the threshold
+UNTRIMMED_RESOLUTION_V = 0.001
+UNTRIMMED_SPAN_V = 0.012       # first search around the offset that the code implies
+TRIM_STEP_V = 0.0053           # nominal trim step, input-referred
+FAILED_MV = 1000.0             # offset of a comparator that never flips in its window
 SEARCH_VDD = 1.8
 SEARCH_TEMP = 27
 ZERO_TRIM_CODE = 7             # with HALF high, the trim is exactly zero here
 PERIOD_NS = 25.0
 SAMPLE_NS = 12.0               # after the rising edge at 2 ns, before the falling one
 STEP_NS = 0.5
-MAX_CYCLES = 40
-TIE_OHM = 1000.0               # tie and series switches of the quantizer
-OPEN_OHM = 1e12
-SOURCE_OHM = 4000.0            # Rs
+MAX_STEP_NS = 2.5
+MAX_CYCLES = 220               # every search of a dead quantizer, 210
+PIN_OHM = 1000.0
+PIN_FARAD = 50e-15
+QUANTIZER = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "cells", "quantizer.spice")
+LEAF_CELLS = ("comparator", "trim_dac", "quantizer_ladder", "quantizer_bias", "bias", "clock_buffer")
 
 
 # ------------------------------------------------------------------------------
@@ -69,33 +75,69 @@ def held_codes(found, bits=CODE_BITS):
     return np.clip(np.asarray(found), 0, 2 ** bits - 1)
 
 
-def switching_points(decide, centres, window, resolution=RESOLUTION_V):
-    """Bisection on the differential input of every comparator at once.
+def switching_point(decide, centre, window=WINDOW_V, resolution=TRIMMED_RESOLUTION_V,
+                    guess=None, span=None):
+    """Bisection on the differential input of one comparator.
 
-    decide(inputs) returns 1 where the comparator sees its input above its
-    switching point. A comparator that never flips ends at an edge of the
-    window, so its error is about the window and fails any sensible limit.
+    decide(volts) returns 1 when the comparator sees its input above its
+    switching point. The search starts within span of the guess, if one is
+    given, and moves to the rest of the window when every decision agreed and
+    the end of that part gives the same decision too. The result is NaN when
+    the comparator never flips inside the window.
     """
+    lower = centre - window
+    upper = centre + window
+    low, high = lower, upper
+    if guess is not None:
+        low, high = max(guess - span, lower), min(guess + span, upper)
+    while True:
+        seen = set()
+        while not seen or high - low > resolution * (1 + 1e-9):
+            middle = (low + high) / 2
+            output = _decision(decide(middle))
+            seen.add(output)
+            if output:
+                high = middle
+            else:
+                low = middle
+        if len(seen) == 2:
+            return (low + high) / 2
+        if 1 in seen:
+            if _decision(decide(low)) == 0:
+                return (low + high) / 2
+            if low <= lower:
+                return math.nan
+            low, high = lower, low
+        else:
+            if _decision(decide(high)) == 1:
+                return (low + high) / 2
+            if high >= upper:
+                return math.nan
+            low, high = high, upper
+
+
+def offsets_mv(points, centres):
+    """|switching point - threshold| of each comparator, FAILED_MV where none."""
+    points = np.asarray(points, dtype=float)
     centres = np.asarray(centres, dtype=float)
-    low = centres - window
-    high = centres + window
-    steps = int(math.ceil(math.log2(2 * window / resolution)))
-    for _ in range(steps):
-        middle = (low + high) / 2
-        outputs = _checked(decide(middle), len(centres))
-        high = np.where(outputs == 1, middle, high)
-        low = np.where(outputs == 0, middle, low)
-    return (low + high) / 2
+    if points.shape != centres.shape or points.ndim != 1 or points.size == 0:
+        raise ValueError("switching points and thresholds differ in shape")
+    if np.any(np.isinf(points)) or not np.all(np.isfinite(centres)):
+        raise ValueError("switching point or threshold is not a number")
+    errors = np.abs(points - centres) * 1e3
+    return np.where(np.isnan(points), FAILED_MV, errors)
 
 
 def worst_error_mv(points, centres):
-    points = np.asarray(points, dtype=float)
-    centres = np.asarray(centres, dtype=float)
-    if points.shape != centres.shape or points.size == 0:
-        raise ValueError("switching points and thresholds differ in shape")
-    if not np.all(np.isfinite(points)):
-        raise ValueError("switching point is not a number")
-    return float(np.max(np.abs(points - centres)) * 1e3)
+    return float(np.max(offsets_mv(points, centres)))
+
+
+def _decision(output):
+    if isinstance(output, (bool, np.bool_)):
+        return int(output)
+    if isinstance(output, (int, np.integer)) and output in (0, 1):
+        return int(output)
+    raise ValueError(f"decision must be 0 or 1, got {output!r}")
 
 
 def _checked(outputs, count):
@@ -119,63 +161,76 @@ def decisions(final_volts, vdd):
 # Deck
 # ------------------------------------------------------------------------------
 
-def deck(header, netlist):
-    refp_taps = ["t5", "t6", "t7", "vcm", "t9", "t10", "t11"]
+def trim_pin(comparator, bit):
+    """Quantizer pin that carries bit 'bit' of a comparator's code."""
+    return CODE_BITS * comparator + bit
+
+
+def deck(header, netlist, quantizer=QUANTIZER):
+    pins = " ".join(f"trim{n}" for n in range(CODE_BITS * COMPARATORS))
+    outputs = " ".join(f"cmp{k}" for k in range(COMPARATORS))
     lines = [
-        "trim search and offset of the seven comparators",
+        "trim search and offset of the quantizer comparators",
         f".include {header}",
         "",
         "* The codes are searched here, then the run moves to its own supply and",
         "* temperature. The tighter reltol keeps numerical noise in the latch",
-        "* decision well below the 0.2 mV resolution.",
+        "* decision below the bisection resolution. KLU is left out because,",
+        "* with the TEST ties closed, it failed to converge at every step",
+        "* longer than about 100 ps and a cycle took a minute.",
         f".param vdd={SEARCH_VDD}",
         f".temp {SEARCH_TEMP}",
-        ".option noinit klu reltol=1e-4",
+        ".option noinit reltol=3e-4",
         f".include {netlist}",
+        f".include {quantizer}",
+        f".save {' '.join(f'v({name})' for name in outputs.split())}",
         "",
         "* supplies and reference, 1 Ohm of wiring each",
-        "vdd    vdd_s  0 {vdd}",
-        "rvdd   vdd_s  vdd 1",
+        "vdd    vdd_s   0 {vdd}",
+        "rvdd   vdd_s   vdd 1",
         "vrefp  vrefp_s 0 {vrefp}",
         "rrefp  vrefp_s vrefp 1",
         "vrefn  vrefn_s 0 {vrefn}",
         "rrefn  vrefn_s vrefn 1",
         "",
-        "* bias block, IB_QUANT into the quantizer's diode",
-        "xbiasblock vrefp vrefn ib1 ib2 ibias vbpd vbpcd vbnd vbncd vbpe vbpce vbne vbnce vdd 0 bias",
+        "* bias block, IB_QUANT into the quantizer",
+        "xbiasblock vrefp vrefn ib1 ib2 ibias vbp vbpc vbn vbnc vbpe vbpce vbne vbnce vdd 0 bias",
         "",
-        "* clock, 40 MHz through the clock buffer's output resistance",
-        "vclk   clk_s 0 pulse(0 {vdd} 2n 0.1n 0.1n 12.4n 25n)",
-        "rclk   clk_s clk 100",
-        "vhalf  half 0 0",
+        "* clock, 40 MHz through the clock buffer",
+        "vclk   clk_s   0 pulse(0 {vdd} 2n 0.1n 0.1n 12.4n 25n)",
+        "rclk   clk_s   clk 100",
+        "xclock clk clki clkib vdd 0 clock_buffer",
+        "cclki  clki    0 50f",
+        "cclkib clkib   0 50f",
         "",
-        "xbias  ibias vbp vbpc vcm vdd 0 quantizer_bias",
-        "xlad   vrefp vrefn t5 t6 t7 vcm t9 t10 t11 0 quantizer_ladder",
+        "* OTA2 output and Rs",
+        "* The ELD units are left out, since their current only shifts the Rs",
+        "* nodes. Their drain capacitance and the wire load those nodes.",
+        "vincm  incm    0 {(vrefp + vrefn) / 2}",
+        "vinp   sp      incm 0",
+        "vinn   incm    sn 0",
+        "xrsp   sp      inp 0 sky130_fd_pr__res_high_po w=1 l=11.2",
+        "xrsn   sn      inn 0 sky130_fd_pr__res_high_po w=1 l=11.2",
+        "cinp   inp     0 40f",
+        "cinn   inn     0 40f",
         "",
+        f"* TEST, HALF and trim pins, {PIN_OHM:g} Ohm and {PIN_FARAD * 1e15:g} fF of wire each",
     ]
-    for k in range(COMPARATORS):
-        refp = refp_taps[k]
-        refn = refp_taps[COMPARATORS - 1 - k]
+    for name in ["test", "half"] + pins.split():
         lines += [
-            f"* comparator {k}",
-            f"vinp{k} sp{k} vcm 0",
-            f"vinn{k} vcm sn{k} 0",
-            f"rinp{k} sp{k} inp{k} {SOURCE_OHM:g}",
-            f"rinn{k} sn{k} inn{k} {SOURCE_OHM:g}",
-            f"rsrp{k} {refp} refp{k} {TIE_OHM:g}",
-            f"rsrn{k} {refn} refn{k} {TIE_OHM:g}",
-            f"rtrp{k} refp{k} vcm {OPEN_OHM:g}",
-            f"rtrn{k} refn{k} vcm {OPEN_OHM:g}",
-        ]
-        for bit in range(CODE_BITS):
-            lines.append(f"vb{bit}c{k} b{bit}c{k} 0 0")
-        lines += [
-            f"xtrim{k} b3c{k} b2c{k} b1c{k} b0c{k} half vtp{k} vtn{k} vrefp vrefn vdd 0 trim_dac",
-            f"xcmp{k} inp{k} inn{k} refp{k} refn{k} clk vtp{k} vtn{k} ibias vbp vbpc out{k} outb{k} vdd 0 comparator",
-            f"cout{k} out{k} 0 5f",
-            "",
+            f"v{name} {name}_s 0 0",
+            f"r{name} {name}_s {name} {PIN_OHM:g}",
+            f"c{name} {name} 0 {PIN_FARAD:g}",
         ]
     lines += [
+        "",
+        "* quantizer, loaded by the retiming flip-flops",
+        f"xq inp inn vrefp vrefn vcm clki clkib test half {pins}",
+        f"+ ibias {outputs} vdd 0 quantizer",
+    ]
+    lines += [f"cl{k} cmp{k} 0 5f" for k in range(COMPARATORS)]
+    lines += [
+        "",
         ".control",
         "set num_threads=1",
         ".endc",
@@ -253,17 +308,18 @@ class Ngspice:
 
 
 class Bench:
-    """The seven comparators of the deck, one decision a clock cycle.
+    """The quantizer of the deck, one decision of every comparator a clock cycle.
 
-    The transient pauses after each decision while the sources for the next
-    cycle are altered, so the operating point is solved once per supply and
-    temperature and every decision follows real previous cycles.
+    The transient pauses after each decision while the pin sources for the
+    next cycle are altered, so the operating point is solved once per supply
+    and temperature and every decision follows real previous cycles.
     """
 
     def __init__(self, spice):
         self.spice = spice
         self.vdd = SEARCH_VDD
         self.cycle = None
+        self.levels = {}
 
     def move(self, vdd, temp):
         self.spice.command(f"alterparam vdd={vdd}")
@@ -271,27 +327,28 @@ class Bench:
         self.spice.command(f"option temp={temp}")
         self.vdd = vdd
         self.cycle = None
+        self.levels = {}
 
-    def tie(self, tied):
-        series, tie = (OPEN_OHM, TIE_OHM) if tied else (TIE_OHM, OPEN_OHM)
-        for k in range(COMPARATORS):
-            for side in ("p", "n"):
-                self.spice.command(f"alter rsr{side}{k} = {series:g}")
-                self.spice.command(f"alter rtr{side}{k} = {tie:g}")
+    def _drive(self, source, volts):
+        if self.levels.get(source) != volts:
+            self.spice.command(f"alter {source} dc = {volts:.7g}")
+            self.levels[source] = volts
+
+    def test(self, high):
+        self._drive("vtest", self.vdd if high else 0.0)
 
     def half(self, high):
-        self.spice.command(f"alter vhalf dc = {self.vdd if high else 0:g}")
+        self._drive("vhalf", self.vdd if high else 0.0)
 
     def codes(self, codes):
         for k, code in enumerate(codes):
             for bit in range(CODE_BITS):
-                level = self.vdd if (int(code) >> bit) & 1 else 0
-                self.spice.command(f"alter vb{bit}c{k} dc = {level:g}")
+                high = (int(code) >> bit) & 1
+                self._drive(f"vtrim{trim_pin(k, bit)}", self.vdd if high else 0.0)
 
-    def inputs(self, differential):
-        for k, volts in enumerate(differential):
-            self.spice.command(f"alter vinp{k} dc = {volts / 2:.7g}")
-            self.spice.command(f"alter vinn{k} dc = {volts / 2:.7g}")
+    def input(self, differential):
+        self._drive("vinp", differential / 2)
+        self._drive("vinn", differential / 2)
 
     def decide(self):
         """Runs to the sample point of the next cycle and reads the outputs."""
@@ -302,13 +359,13 @@ class Bench:
         self.spice.command("delete all")
         self.spice.command(f"stop when time > {sample:g}n")
         if self.cycle == 0:
-            self.spice.command(f"tran {STEP_NS:g}n {MAX_CYCLES * PERIOD_NS:g}n 0 {STEP_NS:g}n")
+            self.spice.command(f"tran {STEP_NS:g}n {MAX_CYCLES * PERIOD_NS:g}n 0 {MAX_STEP_NS:g}n")
         else:
             self.spice.command("resume")
         now = self.spice.last_values(["time"])[0] * 1e9
         if not sample <= now < sample + PERIOD_NS / 4:
             raise RuntimeError(f"transient paused at {now:.3f} ns, not after {sample:.3f} ns")
-        final = self.spice.last_values([f"v(out{k})" for k in range(COMPARATORS)])
+        final = self.spice.last_values([f"v(cmp{k})" for k in range(COMPARATORS)])
         return decisions(final, self.vdd)
 
 
@@ -322,11 +379,54 @@ def environment():
     if missing:
         raise RuntimeError(f"missing {', '.join(missing)}")
     netlist = open(os.environ["SIGNOFF_NETLIST"]).read().lower()
-    for cell in ("comparator", "trim_dac", "quantizer_ladder", "quantizer_bias", "bias"):
+    for cell in LEAF_CELLS:
         if f".subckt {cell} " not in netlist:
             raise RuntimeError(f"netlist has no subcircuit {cell}")
+    if ".subckt quantizer " not in open(QUANTIZER).read().lower():
+        raise RuntimeError(f"{QUANTIZER} has no subcircuit quantizer")
     return (os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
             float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]))
+
+
+def measure(bench, centres, resolution, guesses=None, span=None, order=None):
+    """Switching point of each comparator in turn, on the shared input.
+
+    Each search starts with one cycle at its first input, whose decision is
+    not used, because the first decision after a step of several hundred
+    millivolts is disturbed by a few millivolts.
+    """
+    points = np.full(len(centres), np.nan)
+    for k in range(len(centres)) if order is None else order:
+        def decide(volts, k=k):
+            bench.input(volts)
+            return int(bench.decide()[k])
+        guess = None if guesses is None or np.isnan(guesses[k]) else guesses[k]
+        bench.input(centres[k] if guess is None else guess)
+        bench.decide()
+        points[k] = switching_point(decide, centres[k], WINDOW_V, resolution, guess, span)
+    return points
+
+
+def untrimmed_guesses(found, centres, bits=CODE_BITS):
+    """Untrimmed switching points that the codes found at 27 C imply."""
+    found = np.asarray(found)
+    offsets = (found - ZERO_TRIM_CODE - 0.5) * TRIM_STEP_V
+    return np.where(flagged(found, bits), np.nan, centres + offsets)
+
+
+def report(found, trimmed, untrimmed, centres, seconds):
+    def row(values, form):
+        return " ".join(form.format(value) for value in values)
+
+    signed = lambda points: np.where(np.isnan(points), np.nan, (points - centres) * 1e3)
+    return "\n".join([
+        f"codes found     {row(found, '{:7d}')}",
+        f"flagged         {row(flagged(found).astype(int), '{:7d}')}",
+        f"trimmed mV      {row(signed(trimmed), '{:7.2f}')}",
+        f"untrimmed mV    {row(signed(untrimmed), '{:7.2f}')}",
+        f"offset_mv       {worst_error_mv(trimmed, centres):.2f}",
+        f"cpu s           {seconds:.1f}",
+    ]) + "\n"
 
 
 def main():
@@ -343,10 +443,10 @@ def main():
     bench = Bench(spice)
     centres = thresholds()
 
-    # code search at 27 C and 1.8 V
-    bench.tie(True)
+    # code search in TEST at 27 C and 1.8 V
+    bench.test(True)
     bench.half(True)
-    bench.inputs(np.zeros(COMPARATORS))
+    bench.input(0.0)
 
     def decide_code(codes):
         bench.codes(codes)
@@ -355,33 +455,23 @@ def main():
     found = code_search(decide_code)
     codes = held_codes(found)
 
-    # trimmed switching points at the run's supply and temperature
+    # trimmed switching points at the run's own supply and temperature
     bench.move(vdd, temp)
-    bench.tie(False)
+    bench.test(False)
     bench.half(False)
     bench.codes(codes)
+    trimmed = measure(bench, centres, TRIMMED_RESOLUTION_V, centres, TRIMMED_SPAN_V)
 
-    def decide_input(differential):
-        bench.inputs(differential)
-        return bench.decide()
-
-    trimmed = switching_points(decide_input, centres, TRIMMED_WINDOW_V)
-
-    # untrimmed switching points
+    # untrimmed switching points, from the last threshold down
     bench.half(True)
     bench.codes(np.full(COMPARATORS, ZERO_TRIM_CODE))
-    untrimmed = switching_points(decide_input, centres, UNTRIMMED_WINDOW_V)
+    untrimmed = measure(bench, centres, UNTRIMMED_RESOLUTION_V, untrimmed_guesses(found, centres),
+                        UNTRIMMED_SPAN_V, order=range(COMPARATORS - 1, -1, -1))
 
-    report = [
-        f"codes found     {' '.join(f'{c:3d}' for c in found)}",
-        f"flagged         {' '.join(f'{int(f):3d}' for f in flagged(found))}",
-        f"trimmed mV      {' '.join(f'{(p - c) * 1e3:6.2f}' for p, c in zip(trimmed, centres))}",
-        f"untrimmed mV    {' '.join(f'{(p - c) * 1e3:6.2f}' for p, c in zip(untrimmed, centres))}",
-        f"cpu s           {time.process_time() - start:.1f}",
-    ]
+    text = report(found, trimmed, untrimmed, centres, time.process_time() - start)
     with open(os.path.join(folder, "trim.txt"), "w") as handle:
-        handle.write("\n".join(report) + "\n")
-    print("\n".join(report), file=sys.stderr)
+        handle.write(text)
+    print(text, file=sys.stderr, end="")
 
     print(f"offset_mv = {worst_error_mv(trimmed, centres):.3f}")
     print(f"offset_untrimmed_mv = {worst_error_mv(untrimmed, centres):.3f}")

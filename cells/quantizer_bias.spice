@@ -4,17 +4,17 @@
 
 .subckt quantizer_bias IBIAS VBP VBPC VCM VDD VSS
 
-XN0 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.6 ps=20.6      $ diode, IBIAS is the tails' VBN line
+XN0 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58        $ diode, IBIAS is the tails' VBN line
 * The cascode on VCM keeps XN1's drain still over the supply. Without it the
 * preamplifier common mode moved 100 mV from 1.62 V to 1.98 V.
-XN1 NC    IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.6 ps=20.6      $ 10 uA into the PMOS diode
-XN3 VBP   VCM   NC  VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6      $ cascode, gate load on VCM only
-XP1 VBP   VBP   VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ diode for the preamplifier sources
-XN2 VBPC  IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.6 ps=20.6      $ 10 uA into the cascode diode
-XP2 PD    PD    VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ copy of XP1
-XRC VBPC  PD    VSS sky130_fd_pr__res_high_po w=1 l=78                                   $ 25k, cascode gate 0.25 V below VBP
-CBN IBIAS VSS 50f                                                                            $ wire estimate, seven comparators
-CBP VBP   VSS 50f                                                                            $ wire estimate, seven comparators
-CBC VBPC  VSS 50f                                                                            $ wire estimate, seven comparators
+XN1 NC    IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58        $ 10 uA into the PMOS diode
+XN3 VBP   VCM   NC  VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6          $ cascode, gate load on VCM only
+XP1 VBP   VBP   VDD VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58  $ diode for the preamplifier sources
+XN2 VBPC  IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58        $ 10 uA into the cascode diode
+XP2 PD    PD    VDD VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58  $ copy of XP1
+XRC VBPC  PD    VSS sky130_fd_pr__res_high_po w=1 l=78                                          $ 25k, cascode gate 0.25 V below VBP
+CBN IBIAS VSS 50f                                                                               $ wire estimate, seven comparators
+CBP VBP   VSS 50f                                                                               $ wire estimate, seven comparators
+CBC VBPC  VSS 50f                                                                               $ wire estimate, seven comparators
 
 .ends quantizer_bias

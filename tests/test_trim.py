@@ -2,6 +2,7 @@
 # test_trim.py  trim bench searches and figures
 # ==============================================================================
 
+import math
 import os
 import sys
 
@@ -13,12 +14,13 @@ import trim  # noqa: E402
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 STEP_MV = 5.3
+RESOLUTION_MV = trim.TRIMMED_RESOLUTION_V * 1e3
 
 
-def comparator(offsets_mv):
-    """Decisions of ideal comparators whose switching points sit off threshold."""
-    points = trim.thresholds() + np.asarray(offsets_mv) * 1e-3
-    return lambda inputs: (np.asarray(inputs) > points).astype(int)
+def comparator(offset_mv, index=3):
+    """Decision of one ideal comparator whose switching point sits off threshold."""
+    point = trim.thresholds()[index] + offset_mv * 1e-3
+    return lambda volts: int(volts > point)
 
 
 def trimmed(offsets_mv):
@@ -27,20 +29,83 @@ def trimmed(offsets_mv):
     return lambda codes: ((np.asarray(codes) - 7) * STEP_MV > offsets_mv).astype(int)
 
 
+class SharedInput:
+    """Seven ideal comparators behind one input, as the quantizer has them."""
+
+    def __init__(self, offsets_mv):
+        self.points = trim.thresholds() + np.asarray(offsets_mv) * 1e-3
+        self.volts = 0.0
+        self.cycles = 0
+
+    def input(self, volts):
+        self.volts = volts
+
+    def decide(self):
+        self.cycles += 1
+        return (self.volts > self.points).astype(int)
+
+
 # ------------------------------------------------------------------------------
 # Switching points
 # ------------------------------------------------------------------------------
 
-def test_switching_points_found_within_resolution():
-    offsets = [3.3, -7.1, 0.0, 11.9, -0.4, 25.0, -18.2]
-    points = trim.switching_points(comparator(offsets), trim.thresholds(), 0.0512)
-    assert np.allclose((points - trim.thresholds()) * 1e3, offsets, atol=0.2)
+@pytest.mark.parametrize("offset_mv", [30.0, -30.0, 0.3, -61.0])
+def test_switching_point_reads_residue_with_sign(offset_mv):
+    centre = trim.thresholds()[3]
+    point = trim.switching_point(comparator(offset_mv), centre)
+    assert (point - centre) * 1e3 == pytest.approx(offset_mv, abs=RESOLUTION_MV)
 
 
-def test_switching_point_outside_window_fails_limit():
-    points = trim.switching_points(comparator([30, -30, 0, 0, 0, 0, 0]), trim.thresholds(), 0.0128)
-    error = trim.worst_error_mv(points, trim.thresholds())
-    assert error > 12
+def test_switching_point_of_dead_comparator_reads_failed():
+    centre = trim.thresholds()[5]
+    for stuck in (0, 1):
+        point = trim.switching_point(lambda volts, stuck=stuck: stuck, centre)
+        assert math.isnan(point)
+        assert trim.worst_error_mv([point], [centre]) == trim.FAILED_MV
+
+
+def test_switching_point_outside_window_reads_failed():
+    centre = trim.thresholds()[1]
+    for offset_mv in (70.0, -70.0):
+        point = trim.switching_point(comparator(offset_mv, index=1), centre)
+        assert trim.offsets_mv([point], [centre])[0] == trim.FAILED_MV
+
+
+def test_switching_point_inside_window_end():
+    centre = trim.thresholds()[6]
+    point = trim.switching_point(comparator(62.3, index=6), centre)
+    assert (point - centre) * 1e3 == pytest.approx(62.3, abs=RESOLUTION_MV)
+
+
+def test_switching_point_found_outside_first_span():
+    centre = trim.thresholds()[2]
+    for offset_mv in (30.0, -30.0, 8.3, -8.3):
+        point = trim.switching_point(comparator(offset_mv, index=2), centre, guess=centre,
+                                     span=trim.TRIMMED_SPAN_V)
+        assert (point - centre) * 1e3 == pytest.approx(offset_mv, abs=RESOLUTION_MV)
+    for stuck in (0, 1):
+        point = trim.switching_point(lambda volts, stuck=stuck: stuck, centre, guess=centre,
+                                     span=trim.TRIMMED_SPAN_V)
+        assert math.isnan(point)
+
+
+def test_measure_bisects_each_comparator_on_shared_input():
+    offsets = [3.3, -7.1, 0.0, 11.9, -30.0, 25.0, -18.2]
+    quantizer = SharedInput(offsets)
+    centres = trim.thresholds()
+    points = trim.measure(quantizer, centres, trim.TRIMMED_RESOLUTION_V, centres, trim.TRIMMED_SPAN_V)
+    assert np.allclose((points - centres) * 1e3, offsets, atol=RESOLUTION_MV)
+    quantizer = SharedInput(offsets)
+    points = trim.measure(quantizer, centres, trim.TRIMMED_RESOLUTION_V, order=range(6, -1, -1))
+    assert np.allclose((points - centres) * 1e3, offsets, atol=RESOLUTION_MV)
+    assert quantizer.cycles == trim.COMPARATORS * (8 + 1)
+
+
+def test_untrimmed_guesses_follow_codes():
+    centres = trim.thresholds()
+    guesses = trim.untrimmed_guesses([0, 4, 7, 8, 11, 15, 16], centres)
+    assert np.isnan(guesses[0]) and np.isnan(guesses[6])
+    assert (guesses[1:6] - centres[1:6]) * 1e3 == pytest.approx([-18.55, -2.65, 2.65, 18.55, 39.75])
 
 
 def test_thresholds_follow_comparator_index():
@@ -76,13 +141,19 @@ def test_worst_error_picks_largest_magnitude_in_either_order():
     centres = np.zeros(3)
     assert trim.worst_error_mv(np.array([0.002, -0.009, 0.004]), centres) == pytest.approx(9.0)
     assert trim.worst_error_mv(np.array([0.004, 0.009, -0.002]), centres) == pytest.approx(9.0)
+    assert trim.worst_error_mv(np.array([np.nan, 0.009, 0.0]), centres) == trim.FAILED_MV
+    assert trim.worst_error_mv(np.array([0.0, -0.009, np.nan]), centres) == trim.FAILED_MV
 
 
-def test_worst_error_rejects_garbled_points():
+def test_offsets_reject_garbled_points():
     with pytest.raises(ValueError):
-        trim.worst_error_mv(np.array([np.nan, 0.0]), np.zeros(2))
+        trim.offsets_mv(np.array([np.inf, 0.0]), np.zeros(2))
     with pytest.raises(ValueError):
-        trim.worst_error_mv(np.zeros(3), np.zeros(2))
+        trim.offsets_mv(np.zeros(3), np.zeros(2))
+    with pytest.raises(ValueError):
+        trim.offsets_mv(np.zeros(0), np.zeros(0))
+    with pytest.raises(ValueError):
+        trim.offsets_mv(["a", "b"], np.zeros(2))
 
 
 def test_decisions_read_logic_levels():
@@ -94,8 +165,9 @@ def test_decisions_read_logic_levels():
 
 
 def test_searches_reject_wrong_decisions():
-    with pytest.raises(ValueError):
-        trim.switching_points(lambda inputs: np.ones(3, dtype=int), trim.thresholds(), 0.01)
+    for garbled in (2, 0.5, np.nan, None, np.ones(2, dtype=int)):
+        with pytest.raises(ValueError):
+            trim.switching_point(lambda volts, garbled=garbled: garbled, 0.0)
     with pytest.raises(ValueError):
         trim.code_search(lambda codes: np.full(7, 2))
 
@@ -107,16 +179,60 @@ def test_environment_missing_or_incomplete(monkeypatch, tmp_path):
         trim.environment()
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
-    monkeypatch.setenv("SIGNOFF_NETLIST", os.path.join(CASES, "trim_netlist_without_ladder.spice"))
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    monkeypatch.setenv("SIGNOFF_NETLIST", os.path.join(CASES, "trim_netlist_without_ladder.spice"))
     with pytest.raises(RuntimeError, match="quantizer_ladder"):
+        trim.environment()
+    monkeypatch.setenv("SIGNOFF_NETLIST", os.path.join(CASES, "trim_netlist_without_clock_buffer.spice"))
+    with pytest.raises(RuntimeError, match="clock_buffer"):
         trim.environment()
 
 
-def test_deck_wires_seven_comparators_to_real_taps():
-    text = trim.deck("header.spice", "cells.spice")
-    assert text.count("comparator\n") == 7
-    assert "rsrp0 t5 refp0" in text and "rsrn0 t11 refn0" in text
-    assert "rsrp6 t11 refp6" in text and "rsrn6 t5 refn6" in text
+def test_deck_drives_real_quantizer():
+    text = trim.deck("header.spice", "cells.spice", "quantizer.spice")
+    pins = " ".join(f"trim{n}" for n in range(28))
+    assert f"xq inp inn vrefp vrefn vcm clki clkib test half {pins}" in text
+    assert ".include quantizer.spice" in text
+    assert "xclock clk clki clkib vdd 0 clock_buffer" in text
+    assert "xrsp   sp      inp 0 sky130_fd_pr__res_high_po w=1 l=11.2" in text
+    assert "rtrim27 trim27_s trim27 1000" in text and "rtest test_s test 1000" in text
+    assert "xbiasblock vrefp vrefn ib1 ib2 ibias" in text
     assert "set num_threads=1" in text
+
+
+def test_trim_pins_follow_quantizer_order():
+    assert trim.trim_pin(0, 0) == 0 and trim.trim_pin(0, 3) == 3
+    assert trim.trim_pin(6, 0) == 24 and trim.trim_pin(6, 3) == 27
+
+
+def test_report_lists_codes_flags_and_offsets():
+    centres = trim.thresholds()
+    trimmed_points = centres + np.array([1.0, -2.0, 0.5, np.nan, 0.0, 3.0, -4.0]) * 1e-3
+    untrimmed_points = centres + np.array([10.0, -20.0, 5.0, 45.0, 0.0, 30.0, -40.0]) * 1e-3
+    text = trim.report([8, 5, 7, 16, 7, 12, 0], trimmed_points, untrimmed_points, centres, 12.0)
+    lines = {line[:16].strip(): line[16:].split() for line in text.splitlines()}
+    assert lines["codes found"] == ["8", "5", "7", "16", "7", "12", "0"]
+    assert lines["flagged"] == ["0", "0", "0", "1", "0", "0", "1"]
+    assert [float(value) for value in lines["untrimmed mV"]] == pytest.approx([10, -20, 5, 45, 0, 30, -40])
+    assert lines["trimmed mV"][3] == "nan" and float(lines["trimmed mV"][1]) == pytest.approx(-2.0)
+    assert float(lines["offset_mv"][0]) == trim.FAILED_MV
+
+
+def test_dead_quantizer_fits_in_one_transient():
+    centres = trim.thresholds()
+    quantizer = SharedInput(np.full(7, 500.0))
+    trimmed_points = trim.measure(quantizer, centres, trim.TRIMMED_RESOLUTION_V, centres, trim.TRIMMED_SPAN_V)
+    guesses = trim.untrimmed_guesses(np.full(7, 15), centres)
+    untrimmed_points = trim.measure(quantizer, centres, trim.UNTRIMMED_RESOLUTION_V, guesses,
+                                    trim.UNTRIMMED_SPAN_V, order=range(6, -1, -1))
+    assert np.all(np.isnan(trimmed_points)) and np.all(np.isnan(untrimmed_points))
+    assert quantizer.cycles <= trim.MAX_CYCLES
+
+
+def test_switching_point_in_narrow_rest_of_window():
+    centre = trim.thresholds()[3]
+    point = trim.switching_point(comparator(-62.4), centre, guess=centre - 0.0543, span=trim.TRIMMED_SPAN_V)
+    assert (point - centre) * 1e3 == pytest.approx(-62.4, abs=RESOLUTION_MV)
+    point = trim.switching_point(comparator(-70.0), centre, guess=centre - 0.0543, span=trim.TRIMMED_SPAN_V)
+    assert math.isnan(point)

@@ -18,5 +18,9 @@ leave errors of the same size, so the decision followed the solver.
 3. Fix
 ------
 
-The trim testbench runs with reltol of 1e-4. At 1e-4 and 1e-5 the switching
-points agreed within 0.1 mV, while 3e-4 still scattered by 0.2 mV.
+The trim testbench first ran with reltol of 1e-4. At 1e-4 and 1e-5 the
+switching points agreed within 0.1 mV, while 3e-4 still scattered by
+0.2 mV. On the quantizer cell, where each bisection ends within 0.5 mV of
+the switching point, the testbench runs at 3e-4. There, 3e-4 and 1e-4 gave
+the same decisions and the same codes and offsets for two seeds at tt,
+-40 C and 1.62 V, and 3e-4 took 30% less CPU time.
