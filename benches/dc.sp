@@ -12,10 +12,12 @@ dc testbench of the whole modulator
 * ------------------------------------------------------------------------------
 * Timing
 * ------------------------------------------------------------------------------
-* The post-processor reads these as literal numbers.
+* The post-processor reads these as literal numbers. The 128-code window
+* opens 2.7 us after the supply reaches 90%, 0.7 us after every DAC unit
+* current is within 1% of its final value at every corner.
 .param tcycle=25n
 .param t_clock=1.1u
-.param t_sample=6.0995u
+.param t_sample=3.5995u
 .param ncodes=128
 
 * ------------------------------------------------------------------------------
@@ -61,7 +63,7 @@ Xmod vdd 0 vrefp vrefn inp inn clk test half
 .control
 set num_threads=1
 save v(vdd) v(vrefp) v(vrefn) i(vdd) i(vrefp_src) i(vrefn_src) v(vcm) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(xmod.out1p) v(xmod.out1n) v(xmod.out2p) v(xmod.out2n)
-tran 0.1n 9.35u 0 2n
+tran 0.1n 6.85u 0 2n
 let out1p = v(xmod.out1p)
 let out1n = v(xmod.out1n)
 let out2p = v(xmod.out2p)

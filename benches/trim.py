@@ -18,6 +18,8 @@ WINDOW_V = LSB_V / 2           # switching point search, either side of the thre
 TRIMMED_RESOLUTION_V = 0.0005
 TRIMMED_SPAN_V = 0.008         # first search around the threshold
 UNTRIMMED_RESOLUTION_V = 0.001
+UNTRIMMED_VDD = 1.62
+UNTRIMMED_TEMP = -40
 UNTRIMMED_SPAN_V = 0.012       # first search around the offset that the code implies
 TRIM_STEP_V = 0.0053           # nominal trim step, input-referred
 FAILED_MV = 1000.0             # offset of a comparator that never flips in its window
@@ -414,6 +416,10 @@ def untrimmed_guesses(found, centres, bits=CODE_BITS):
     return np.where(flagged(found, bits), np.nan, centres + offsets)
 
 
+def untrimmed_point(vdd, temp):
+    return abs(vdd - UNTRIMMED_VDD) < 1e-6 and abs(temp - UNTRIMMED_TEMP) < 1e-6
+
+
 def report(found, trimmed, untrimmed, centres, seconds):
     def row(values, form):
         return " ".join(form.format(value) for value in values)
@@ -463,10 +469,14 @@ def main():
     trimmed = measure(bench, centres, TRIMMED_RESOLUTION_V, centres, TRIMMED_SPAN_V)
 
     # untrimmed switching points, from the last threshold down
-    bench.half(True)
-    bench.codes(np.full(COMPARATORS, ZERO_TRIM_CODE))
-    untrimmed = measure(bench, centres, UNTRIMMED_RESOLUTION_V, untrimmed_guesses(found, centres),
-                        UNTRIMMED_SPAN_V, order=range(COMPARATORS - 1, -1, -1))
+    # They cost as much as the trimmed ones and no row judges them, so only the
+    # run at the untrimmed point measures them.
+    untrimmed = np.full(COMPARATORS, np.nan)
+    if untrimmed_point(vdd, temp):
+        bench.half(True)
+        bench.codes(np.full(COMPARATORS, ZERO_TRIM_CODE))
+        untrimmed = measure(bench, centres, UNTRIMMED_RESOLUTION_V, untrimmed_guesses(found, centres),
+                            UNTRIMMED_SPAN_V, order=range(COMPARATORS - 1, -1, -1))
 
     text = report(found, trimmed, untrimmed, centres, time.process_time() - start)
     with open(os.path.join(folder, "trim.txt"), "w") as handle:
@@ -474,7 +484,8 @@ def main():
     print(text, file=sys.stderr, end="")
 
     print(f"offset_mv = {worst_error_mv(trimmed, centres):.3f}")
-    print(f"offset_untrimmed_mv = {worst_error_mv(untrimmed, centres):.3f}")
+    if untrimmed_point(vdd, temp):
+        print(f"offset_untrimmed_mv = {worst_error_mv(untrimmed, centres):.3f}")
     return 0
 
 

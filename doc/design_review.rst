@@ -10,9 +10,10 @@ reviewers worked concrete cases through the plan (headroom, range, stability
 and start-up at the worst corner, the controller's sequences and the CPU time
 of the longest run) and reported only faults that they could show with a
 failing case. A second reading of the plan added case R9, and the first
-transistor runs added R10. Every finding below
-has a test or run in the project that covers it, or names the later run that
-will.
+transistor runs added R10. A review of the first transistor netlist, its cells
+and testbenches, added R11 to R17, and the repaired testbenches and the
+crossed-corner run added R18. Every finding below has a test or run in the
+project that covers it, or names the later run that will.
 
 2. Findings
 ===========
@@ -112,7 +113,8 @@ or run that covers it.
        capacitance. The trim and DC benches would not see it.
      - medium
      - The series switches are low-threshold transmission gates (nfet_01v8_lvt
-       16/0.15 with pfet_01v8_lvt 32/0.35), shared by the seven comparators.
+       16/0.15 with pfet_01v8_lvt 32/0.35, split in two by R18), shared by
+       the seven comparators.
        In TEST the open PMOS gates are lifted to the higher of VDD and their
        Rs node, so a railed input does not leak into the tied pair.
      - Project row ``quantizer_switch_ron`` (bench ``qswitch``) at every
@@ -128,3 +130,86 @@ or run that covers it.
      - C2 raised to 1.55 pF (A = 0.55, B = 1.31, k0 = 0.76).
      - Bench ``dc`` at every corner (both swings printed); ``model_sndr``
        over RC from 0.7 to 1.4 comes with the model.
+   * - R11
+     - The trim testbench bisected each switching point within +-12.8 mV in
+       0.2 mV steps, so a comparator 12.6 mV or more off, or one that never
+       flipped, printed 12.7 mV. That was the worst recorded at tt and ss_cold,
+       so the real worst offset was unknown.
+     - high
+     - The search window covers half an LSB (62.5 mV) either side of each
+       threshold, and a comparator that never flips in it reads 1000 mV.
+     - Unit tests in ``tests/test_trim.py`` (a 30 mV residue reads 30 mV, a
+       dead comparator reads 1000); row ``comparator_offset`` measured again.
+   * - R12
+     - The trim testbench replaced the TEST series and tie switches by
+       resistors toggled with alter and gave each comparator a private input
+       source, where the chip has one shared node behind real transmission
+       gates and one tie for seven latches' kickback.
+     - medium
+     - The testbench drives the real ``quantizer`` cell, with TEST, HALF and
+       the trim pins through source impedances and the shared input through Rs.
+     - Row ``comparator_offset`` (bench ``trim``) at tt, ss_cold and ff_hot.
+   * - R13
+     - At ss_hot the dc window (6.1 to 9.3 us) opened before the DAC current
+       had settled (about 8.5 us), so the 0.67% figure was start-up residue.
+     - medium
+     - The bias error amplifier has twice the tail current with source
+       degeneration, the VBP boost lets go at 90% of the unit current, VBN is
+       fed from the VBO diode with a follower of its own, and VBPE has its own
+       boost. Every DAC unit current is within 1% 1.7 us after the supply
+       reaches 90% at ss_hot, the slowest corner. The dc window now opens
+       2.7 us after the supply reaches 90%.
+     - Project row ``dac_bias_settle`` (bench ``startup``, 2 us at every
+       corner); rows ``dc_typical`` and ``dc_corners`` with the window margin
+       stated in the README.
+   * - R14
+     - The loop-gain crossover in ota1.sp, ota2.sp and bias.sp interpolated
+       the phase without unwrapping, so a loop at -1 degree could print about
+       +179 degrees. The code was copied three times and had no test.
+     - medium
+     - One post-processor (``benches/loopgain.py``) for the three testbenches
+       unwraps the phase from the lowest frequency, takes the last fall of the
+       gain through one and prints -999 when there is none.
+     - ``tests/test_loopgain.py`` (synthetic loops of 45, 0 and -20 degrees,
+       the wrap, no crossing); rows ``ota1_pm``, ``ota2_pm`` and ``bias_pm``.
+   * - R15
+     - OTA2 was loaded by a 0.2 pF estimate in place of the quantizer in the
+       ota2 and startup testbenches, and the isolation testbench drove the Rs
+       node with ideal 41 uA sources.
+     - low
+     - The real quantizer (TEST low, fixed codes) loads OTA2 in both
+       testbenches, and seven real ELD units from the bias block push the Rs
+       nodes in the isolation testbench. The real units exposed R18.
+     - Rows ``ota2_pm``, ``ota2_cm_pm``, ``ota2_cmfb_startup`` and
+       ``test_isolation``.
+   * - R16
+     - OTA1 had 54.0 degrees of phase margin at ff_cold on the schematic, and
+       drawing adds capacitance around the Miller network.
+     - medium
+     - OTA1 was resized (narrower driver at 200 uA, smaller input pair, 70 uA
+       tail, longer loads). The schematic now has at least 62.1 degrees and
+       104 MHz at every corner, and 58.9 degrees with a drawing allowance.
+     - Rows ``ota1_ugbw`` and ``ota1_pm``; extracted once the core is drawn.
+   * - R17
+     - A clean-clone CI took 30.5 minutes on 8 cores and 211 CPU-minutes,
+       about 110 minutes on 2 cores, before the model, agreement and layout
+       runs. qswitch spent 6.6 minutes a run on an 81-point DC sweep.
+     - medium
+     - qswitch takes its on-resistance from a slow ramp in one transient, and
+       the dc window opens 2.5 us earlier with a 2 ns step limit. The startup
+       and trim testbenches grew with the real quantizer, so the budget is not
+       met yet (README section 4).
+     - CPU time of every bench and the CI wall time, recorded in the README
+       with the run that made them.
+   * - R18
+     - Found with R15 and the crossed corners. A railed Rs node resting just
+       under VDD leaves both gate-lift devices of the open series PMOS off, so
+       its gate floated at ss_cold (1.60 mV across the tie), and at ff, 1.62 V
+       and 125 C the subthreshold current of the PMOS with its gate on VDD put
+       0.64 mV of DC across the tie.
+     - medium
+     - A weak keeper holds each lifted gate at VDD in TEST, and each series
+       switch is split into two halves of twice the width with the middle
+       tied to VCM in TEST. The delay from the Rs node to the comparator
+       input rose to 344 ps at ss_cold.
+     - Row ``test_isolation`` at every corner; the crossed-corner run.

@@ -236,3 +236,18 @@ def test_switching_point_in_narrow_rest_of_window():
     assert (point - centre) * 1e3 == pytest.approx(-62.4, abs=RESOLUTION_MV)
     point = trim.switching_point(comparator(-70.0), centre, guess=centre - 0.0543, span=trim.TRIMMED_SPAN_V)
     assert math.isnan(point)
+
+
+def test_untrimmed_offsets_only_at_their_point():
+    assert trim.untrimmed_point(1.62, -40)
+    assert not trim.untrimmed_point(1.98, -40)
+    assert not trim.untrimmed_point(1.62, 125)
+    assert not trim.untrimmed_point(1.8, 27)
+
+
+def test_report_marks_untrimmed_offsets_not_measured():
+    centres = trim.thresholds()
+    trimmed_points = centres + 0.001
+    text = trim.report([8] * 7, trimmed_points, np.full(7, np.nan), centres, 1.0)
+    assert "nan" in text.splitlines()[3]
+    assert "1.00" in text.splitlines()[2]
