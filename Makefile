@@ -42,7 +42,7 @@ test: unit signoff
 crossed: layout
 	signoff sim sweeps/crossed.toml ota1 ota2 bias startup isolation qswitch \
 	    --corner $(CROSSED) -j $(JOBS) --out build/sweeps/crossed
-	signoff sim sweeps/crossed.toml trim --corner sf,fs --samples 2 -j $(JOBS) \
+	signoff sim sweeps/crossed.toml trim --corner sf,fs --samples 4 -j $(JOBS) \
 	    --out build/sweeps/crossed_trim
 
 # whole modulator at tt with four fixed mismatch seeds

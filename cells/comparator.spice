@@ -33,7 +33,7 @@ XT4  SR2 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=
 * The sources and the tails are long and wide for matching. Their current
 * mismatch reaches the input divided by the 15 uS of a degenerated pair, and
 * it grows at cold with their gm/I.
-XP1  PC1 VBP  VDD VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=8 ad=23.2 as=23.2 pd=160.58 ps=160.58       $ 25 uA, 2.5 x the bias diode, low Vdsat
+XP1  PC1 VBP  VDD VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=8 ad=23.2 as=23.2 pd=160.58 ps=160.58       $ 25 uA at the bias diode density, low Vdsat
 XP2  PC2 VBP  VDD VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=8 ad=23.2 as=23.2 pd=160.58 ps=160.58       $ matches XP1
 XP3  PP  VBPC PC1 VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.6 ps=40.6           $ cascode, wide and short for headroom
 XP4  PN  VBPC PC2 VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.6 ps=40.6           $ matches XP3
