@@ -13,7 +13,7 @@ import sys
 
 import numpy as np
 
-from waveform import BenchError, column, read_params, read_table
+from waveform import BenchError, column, load, publish, read_params, read_table  # noqa: F401
 
 BITS = 7
 DATA_FILE = "dc.dat"
@@ -85,21 +85,19 @@ def figures(table, params):
 
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
-    try:
-        with open(os.path.join(folder, DECK_FILE)) as handle:
-            params = read_params(handle.read())
+
+    def compute():
+        try:
+            with open(os.path.join(folder, DECK_FILE)) as handle:
+                params = read_params(handle.read())
+        except OSError as error:
+            raise BenchError(f"cannot read the deck: {error.strerror}")
         for name in ("vdd", "dc_input", "t_sample", "tcycle", "ncodes"):
             if name not in params:
                 raise BenchError(f"deck sets no .param {name}")
-        with open(os.path.join(folder, DATA_FILE)) as handle:
-            table = read_table(handle.read())
-        results = figures(table, params)
-    except (OSError, BenchError) as error:
-        print(f"dc_post: {error}", file=sys.stderr)
-        return 1
-    for name, value in results.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+        return figures(load(folder, DATA_FILE), params)
+
+    return publish("dc_post", compute)
 
 
 if __name__ == "__main__":

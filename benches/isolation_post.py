@@ -8,7 +8,7 @@ import sys
 
 import numpy as np
 
-from waveform import BenchError, column, load
+from waveform import BenchError, column, load, publish
 
 DATA_FILE = "isolation.dat"
 SETTLED_S = 30e-9
@@ -25,14 +25,7 @@ def figures(table):
 
 
 def main():
-    try:
-        results = figures(load(os.environ.get("SIGNOFF_DIR", "."), DATA_FILE))
-    except BenchError as error:
-        print(f"isolation_post: {error}", file=sys.stderr)
-        return 1
-    for name, value in results.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return publish("isolation_post", lambda: figures(load(os.environ.get("SIGNOFF_DIR", "."), DATA_FILE)))
 
 
 if __name__ == "__main__":

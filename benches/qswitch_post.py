@@ -8,7 +8,7 @@ import sys
 
 import numpy as np
 
-from waveform import BenchError, column, crossings, load, read_params
+from waveform import BenchError, column, crossings, load, publish, read_params
 
 RAMP_FILE = "qswitch_ramp.dat"
 CLOCK_FILE = "qswitch_clock.dat"
@@ -95,7 +95,8 @@ def figures(ramp, clocked, params):
 
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
-    try:
+
+    def compute():
         try:
             with open(os.path.join(folder, DECK_FILE)) as handle:
                 params = read_params(handle.read())
@@ -104,13 +105,9 @@ def main():
         for name in ("t_clocked", "step_after", "tcycle", "test_current"):
             if name not in params:
                 raise BenchError(f"deck sets no .param {name}")
-        results = figures(load(folder, RAMP_FILE), load(folder, CLOCK_FILE), params)
-    except BenchError as error:
-        print(f"qswitch_post: {error}", file=sys.stderr)
-        return 1
-    for name, value in results.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+        return figures(load(folder, RAMP_FILE), load(folder, CLOCK_FILE), params)
+
+    return publish("qswitch_post", compute)
 
 
 if __name__ == "__main__":

@@ -13,6 +13,8 @@ import sys
 
 import numpy as np
 
+from waveform import BenchError, column, load, publish, read_table  # noqa: F401
+
 DATA_FILE = "startup.dat"
 CYCLE = 25e-9
 STEP = 1e-9
@@ -27,41 +29,6 @@ UNITS = (
     ("dac2", "i(vsrc2)", "i(vsnk2)", 2.57e-6),
     ("eld",  "i(vsrce)", "i(vsnke)", 5.86e-6),
 )
-
-
-class BenchError(Exception):
-    pass
-
-
-# ------------------------------------------------------------------------------
-# Inputs
-# ------------------------------------------------------------------------------
-
-def read_table(text):
-    lines = [line for line in text.splitlines() if line.strip()]
-    if len(lines) < 3:
-        raise BenchError("waveform table is empty")
-    names = [name.lower() for name in lines[0].split()]
-    try:
-        rows = np.array([[float(x) for x in line.split()] for line in lines[1:]])
-    except ValueError as error:
-        raise BenchError(f"waveform table has a line that is not numbers: {error}")
-    if rows.ndim != 2 or rows.shape[1] != len(names):
-        raise BenchError("waveform table rows do not match its header")
-    if not np.all(np.isfinite(rows)):
-        raise BenchError("waveform table holds a value that is not finite")
-    table = dict(zip(names, rows.T))
-    if "time" not in table:
-        raise BenchError("waveform table has no time column")
-    if np.any(np.diff(table["time"]) <= 0):
-        raise BenchError("waveform table time is not increasing")
-    return table
-
-
-def column(table, name):
-    if name not in table:
-        raise BenchError(f"waveform table has no column {name}")
-    return table[name]
 
 
 # ------------------------------------------------------------------------------
@@ -156,16 +123,7 @@ def figures(table):
 
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
-    try:
-        with open(os.path.join(folder, DATA_FILE)) as handle:
-            table = read_table(handle.read())
-        results = figures(table)
-    except (OSError, BenchError) as error:
-        print(f"startup_post: {error}", file=sys.stderr)
-        return 1
-    for name, value in results.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return publish("startup_post", lambda: figures(load(folder, DATA_FILE)))
 
 
 if __name__ == "__main__":

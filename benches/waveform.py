@@ -4,6 +4,7 @@
 
 import os
 import re
+import sys
 
 import numpy as np
 
@@ -91,3 +92,19 @@ def crossings(time, values, level, direction):
     v0, v1 = values[index], values[index + 1]
     t0, t1 = time[index], time[index + 1]
     return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+# ------------------------------------------------------------------------------
+# Output
+# ------------------------------------------------------------------------------
+
+def publish(script, compute):
+    """Prints the figures that compute() returns as name = value, or fails."""
+    try:
+        results = compute()
+    except BenchError as error:
+        print(f"{script}: {error}", file=sys.stderr)
+        return 1
+    for name, value in results.items():
+        print(f"{name} = {value:.6g}")
+    return 0

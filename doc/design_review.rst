@@ -187,9 +187,11 @@ or run that covers it.
        drawing adds capacitance around the Miller network.
      - medium
      - OTA1 was resized (narrower driver at 200 uA, smaller input pair, 70 uA
-       tail, longer loads). The schematic now has at least 62.1 degrees and
-       104 MHz at every corner, and 58.9 degrees with a drawing allowance.
-     - Rows ``ota1_ugbw`` and ``ota1_pm``; extracted once the core is drawn.
+       tail, longer loads). The schematic has at least 62.1 degrees and
+       104 MHz at every corner. Drawn and extracted, the worst is 54.4
+       degrees (ff_cold) and 86.6 MHz (ss_hot).
+     - Rows ``ota1_ugbw``, ``ota1_pm`` and ``ota1_cm_pm`` on the extracted
+       first integrator, and ``ota1_pm`` in ``signoff/integrator1.toml``.
    * - R17
      - A clean-clone CI took 30.5 minutes on 8 cores and 211 CPU-minutes,
        about 110 minutes on 2 cores, before the model, agreement and layout
@@ -197,8 +199,9 @@ or run that covers it.
      - medium
      - qswitch takes its on-resistance from a slow ramp in one transient, and
        the dc window opens 2.5 us earlier with a 2 ns step limit. The startup
-       and trim testbenches grew with the real quantizer, so the budget is not
-       met yet (README section 4).
+       and trim testbenches grew with the real quantizer, and a clean-clone CI
+       took 38.4 minutes and about 300 CPU minutes on 8 cores, so the budget
+       is not met yet (README section 4).
      - CPU time of every bench and the CI wall time, recorded in the README
        with the run that made them.
    * - R18

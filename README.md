@@ -9,8 +9,10 @@ own. Each comparator's offset is trimmed inside its regeneration latch by two
 transistors whose gates step under a 4-bit code across +-40 mV.
 
 The circuit is hand-written SPICE on the kit's 1.8 V MOS, cap_mim_m3_1 and
-res_high_po, one block a file in `cells/`. Every block is transistors; the
-test controller, the real-number model and the layout of the first integrator
+res_high_po, one block a file in `cells/`. Every block is transistors. The
+first integrator with its seven DAC1 units is drawn by a klayout.db script in
+`layout/`, passes DRC and LVS, and is simulated as its extracted netlist in
+every testbench that holds it. The test controller and the real-number model
 are not built yet (section 4).
 
 ## 1. Block diagram
@@ -22,6 +24,7 @@ are not built yet (section 4).
              [ota1 + CMFB]---out1--+    [ota2 + CMFB]---out2--+       |       7 comparators, 7 trim DACs)
                 |                          |                         |            |
            7 x dac1_unit              7 x dac2_unit             7 x eld_unit    CMP<6:0>
+           (drawn with Rin, C1, ota1)
                 ^                          ^                         ^            |
                 +--------------------------+-------------------------+---- dac_driver (falling edge) --> DOUT<6:0>
   VREFP/VREFN --> bias (Rb of res_high_po, start-up) --> DAC gate lines, 10 uA to each OTA and the quantizer
@@ -38,52 +41,87 @@ Rin, so full scale tracks the input resistors.
 ## 2. Results
 
 The table below gives every figure of the specification's rows that has a
-bench now. Each comes from the schematic netlist (estimated junction and wire
-loads, no extraction), from the `signoff run signoff/modulator.toml` of a
-clean-clone `.ci/run` on 2026-12-20 at the five locked corners (tt; ss_cold
-and ss_hot at 1.62 V; ff_cold and ff_hot at 1.98 V; -40 C and 125 C), and is
-given as the worst over those corners unless a corner is named.
+bench now, from the `signoff run` of the clean-clone `.ci/run` of 2026-12-20
+at commit 9f042d2, at the five locked corners (tt; ss_cold and ss_hot at
+1.62 V; ff_cold and ff_hot at 1.98 V; -40 C and 125 C). Each is the worst over
+those corners unless a corner is named. The view column says what was
+simulated. Schematic means the SPICE netlist with junction areas and
+estimated wire loads, and extracted means the first integrator's layout
+extracted for capacitance, with the other blocks as schematic.
 
-| Row | Figure | Limit | Worst (corner) | Met |
-|---|---|---|---|---|
-| dc_typical | mean code error at +-1/4 of full scale, tt | 1% of FS | 0.00% (tt) | yes |
-| dc_corners | the same at every corner | 2% of FS | 0.67% (ss_hot, +1/4) | yes |
-| power | supply and reference power, tt, 1.8 V, 40 MHz | 8 mW | 2.65 mW (tt); 3.41 mW at ff_cold | yes |
-| ota1_ugbw | OTA1 unity-gain frequency in its integrator | 80 MHz min | 94.0 MHz (ss_hot) | yes |
-| ota1_pm | OTA1 phase margin | 50 deg min | 54.0 deg (ff_cold) | yes |
-| ota1_cm_pm | OTA1 CMFB phase margin | 45 deg min | 71.6 deg (ff_hot) | yes |
-| ota2_pm | OTA2 phase margin | 50 deg min | 61.6 deg (ff_hot) | yes |
-| ota2_cm_pm | OTA2 CMFB phase margin | 45 deg min | 68.2 deg (ff_hot) | yes |
-| bias_pm | bias loop phase margin | 45 deg min | 50.8 deg (ff_cold) | yes |
-| bias_startup | DAC1 unit current within 1%, from 90% of supply | 10 us | 7.6 us (ss_hot) | yes |
-| bias_level | voltage across Rb over VREFP - VREFN | 0.98 to 1.02 | 1.0001 | yes |
-| ota1_cmfb_startup | first integrator CM error after power-up | 20 mV | 15.0 mV (ss_cold) | yes |
-| ota2_cmfb_startup | second integrator CM error after power-up | 20 mV | 10.7 mV (ss_cold) | yes |
-| comparator_offset | worst offset after trim, 8 seeds, tt, ss_cold, ff_hot | 12 mV | 12.7 mV (tt and ss_cold, -40 C) | no |
-| dac1_unit_sigma | DAC1 unit current sigma, 50 seeds, tt | 0.15% | 0.073% | yes |
-| model_sndr, model_agreement | real-number model | | not built | no |
-| logic and flow rows | test controller | | not built | no |
+| Row | Figure | Limit | Worst (corner) | View | Met |
+|---|---|---|---|---|---|
+| dc_typical | mean code error at +-1/4 of full scale, tt | 1% of FS | 0.22% (tt, +1/4) | extracted | yes |
+| dc_corners | the same at every corner | 2% of FS | 0.45% (ss_cold, ff_cold) | extracted | yes |
+| power | supply and reference power, tt, 1.8 V, 40 MHz | 8 mW | 3.06 mW (tt); 3.95 mW at ff_cold | extracted | yes |
+| ota1_ugbw | OTA1 unity-gain frequency in its integrator | 80 MHz min | 86.6 MHz (ss_hot) | extracted | yes |
+| ota1_pm | OTA1 phase margin | 50 deg min | 54.4 deg (ff_cold) | extracted | yes |
+| ota1_cm_pm | OTA1 CMFB phase margin | 45 deg min | 47.6 deg (ff_hot) | extracted | yes |
+| ota2_pm | OTA2 phase margin, loaded by the quantizer | 50 deg min | 69.2 deg (ff_hot) | extracted | yes |
+| ota2_cm_pm | OTA2 CMFB phase margin | 45 deg min | 64.4 deg (ff_hot) | extracted | yes |
+| bias_pm | bias loop phase margin | 45 deg min | 48.8 deg (ff_hot) | schematic | yes |
+| bias_startup | slowest DAC unit current within 1%, from 90% of supply | 10 us | 1.94 us (ss_hot) | extracted | yes |
+| bias_level | voltage across Rb over VREFP - VREFN | 0.98 to 1.02 | 0.99998 to 1.00004 | extracted | yes |
+| ota1_cmfb_startup | first integrator CM error after power-up | 20 mV | 17.8 mV (ss_cold) | extracted | yes |
+| ota2_cmfb_startup | second integrator CM error after power-up | 20 mV | 10.8 mV (ss_cold) | extracted | yes |
+| comparator_offset | worst offset after trim, 8 seeds, tt, ss_cold, ff_hot, every supply and temperature | 12 mV | 6.75 mV (ff_hot, 125 C, 1.62 V) | schematic | yes |
+| comparator_offset_stretch | the same, stretch row | 8 mV | 6.75 mV | schematic | yes |
+| dac1_unit_sigma | DAC1 unit current sigma, 50 seeds, tt | 0.15% | 0.069% | schematic | yes |
+| model_sndr, model_dr_stretch, model_agreement | real-number model | | not built | | no |
+| logic and flow rows | test controller | | not built | | no |
 
-The project adds two rows of its own. The quantizer in TEST with both
-integrators railed leaves at most 0.84 mV (ss_hot) across any tied comparator
-input pair against a limit of 1 mV (bench `isolation`), and the TEST series
-switches stay at or under 762 Ohm (ss_cold) against 1 kOhm, adding 23 to
-207 ps from the Rs node to the comparator inputs (bench `qswitch`). Untrimmed,
-the comparators' offsets reach 39.5 mV (bench `trim`, ss_cold). Both
-integrators swing at most 0.20 V and 0.24 V a side from VCM while converting
-+-1/4 of full scale (bench `dc`, ff_cold, from a `signoff sim` run of the
-same netlist).
+The project adds three rows of its own. The quantizer in TEST with both
+integrators railed and seven real ELD units pushing its Rs nodes leaves at
+most 0.43 mV (ss_cold) across any tied comparator input pair, against 1 mV
+(`test_isolation`, bench `isolation`). The TEST series switches stay at or
+under 759 Ohm (ss_cold) against 1 kOhm (`quantizer_switch_ron`, bench
+`qswitch`). Every DAC unit current, source and sink side of DAC1, DAC2 and the
+ELD DAC, is within 1% 1.94 us after the supply reaches 90% at worst (ss_hot),
+against 2 us (`dac_bias_settle`, bench `startup`).
+
+The same run gives these figures that no row holds. The series switches add
+35 to 333 ps from the Rs node to the comparator inputs (ss_cold the slowest),
+and a comparator decides within 1.28 ns of the rising clock edge at the CLK
+pin (ss_hot). Untrimmed, the comparators' switching points have a sigma of
+7.5 mV over the 168 comparators of the runs at 1.62 V and -40 C (56 at tt),
+so the +-40 mV trim range covers 5.3 sigma, and the worst is 19.5 mV
+(ss_cold). No comparator was flagged. Both integrators swing at most 0.23 V
+and 0.34 V a side from VCM while converting +-1/4 of full scale (ff_cold).
+The dc window opens 2.7 us after the supply reaches 90%, 0.76 us after the
+slowest DAC unit current has settled.
+
+The drawn first integrator (`signoff run signoff/integrator1.toml` in the same
+CI run) passes DRC in the kit's KLayout deck and Magic's full rules, matches
+its schematic in netgen, and meets ota1_pm at tt, ss_cold and ff_hot. It is
+333.9 um by 419.4 um (0.140 mm2). Its picture is `doc/integrator1_layout.png`,
+made by `layout/picture.py`.
+
+@@MISMATCH@@
+
+The block testbenches were also run at crossed corners outside CI (ff at
+1.62 V and 125 C, ss at 1.98 V and -40 C, ss with low passives, ff with high
+passives, sf and fs). `doc/crossed_corners.rst` records them. Every row holds
+there, and the one failure met on the way (series switch leakage at ff,
+1.62 V and 125 C) was mended in the circuit.
 
 ## 3. Use
 
-Two commands do all the set-up and run the work. The first converts a DC input
-of +1/4 of full scale on the whole transistor-level modulator at the typical
-corner and prints its mean code (`INPUT` and `CORNER` choose others); the
-second installs what the tests need and passes them.
+Two commands do all the set-up and run the work. The first draws the first
+integrator and converts a DC input of +1/4 of full scale on the whole
+transistor-level modulator at the typical corner, printing its mean code
+(`INPUT` and `CORNER` choose others). The second installs what the tests need
+and passes them.
 
 ```
 make convert                 # mean_code, error_pct, power_mw, both swings
 bash .ci/run                 # unit tests, then signoff run on each configuration
+```
+
+Two longer runs are kept out of CI and recorded in section 2.
+
+```
+make crossed                 # block testbenches at crossed process, supply, temperature and RC
+make mismatch                # whole modulator at tt with four fixed mismatch seeds
 ```
 
 The tools below are required. `signoff` is the project's sign-off command, and
@@ -96,41 +134,51 @@ failing item is on the pending list in `signoff/pending`.
 | ngspice 45 with libngspice | all simulations (the trim bench drives the shared library) |
 | SKY130 kit (sky130A under `$PDK_ROOT`) | device models |
 | Python 3 with numpy, scipy and pytest | bench post-processing and unit tests |
+| KLayout's Python module (`$PYTHON_EXE`, or the klayout package) | the layout script |
+| Magic and Netgen | DRC, extraction and LVS inside `signoff` |
 
 ## 4. Status
 
 CI prints `signoff/pending`, which lists every row of the specification not met
-yet with its best figure, and every part not built yet: the real-number model,
-the test controller with its OpenROAD flow, the drawn first integrator, and
-three of the four planted faults.
+yet and every part not built yet: the real-number model (with the switch delay
+it must take), the test controller with its OpenROAD flow, and two of the four
+planted faults. Every transistor row is met.
 
 CI runs every bench at every corner that its rows name. The clean-clone
-`.ci/run` of 2026-12-20 on this machine's 8 cores took 42 minutes of wall time
-and 297 CPU minutes. The table below gives the time of one run of each bench
-in that CI run, each run on a core of its own.
+`.ci/run` of 2026-12-20 at commit 9f042d2, with an empty HOME, took 38.4
+minutes of wall time on this machine's 8 cores and about 300 CPU minutes. The
+table below gives the time of each run in that CI run, taken from its run
+folder, with one run on each core.
 
-| Bench | Runs | Time a run |
-|---|---|---|
-| dc (whole modulator, 9.35 us, about 990 MOS) | 10 | 733 to 849 s |
-| trim (7 comparators, code search and switching points) | 96 | 43 to 79 s of CPU |
-| startup (bias, integrators and 21 DAC units, 14 us) | 5 | 150 to 190 s |
-| qswitch (the real bias block in each DC sweep point) | 5 | 564 to 680 s |
-| isolation | 5 | 46 to 59 s |
-| ota1, ota2, bias | 15 | 2 to 10 s |
-| dac_unit | 50 | 1 to 3 s |
+| Bench | Runs | Time a run | Total |
+|---|---|---|---|
+| trim (the real quantizer, code search and one bisection a comparator) | 96 | 70 to 176 s of CPU | 162 min |
+| dc (whole modulator, 6.85 us, extracted first integrator) | 10 | 443 to 564 s | 83 min |
+| startup (bias, both integrators, quantizer, 22 DAC units, 12.5 us) | 5 | 401 to 443 s | 36 min |
+| qswitch (slow ramp, then a clocked run) | 5 | 40 to 60 s | 4.4 min |
+| isolation | 5 | 42 to 63 s | 4.3 min |
+| ota1, ota2, bias | 15 | 1 to 47 s | 4.2 min |
+| dac_unit | 50 | 1 to 2 s | 1.0 min |
+| integrator1 configuration (DRC, LVS, extraction, ota1 and its fault) | 1 | 57 s of CPU | 1 min |
 
-CI misses its 30-minute aim, and on a machine with 2 cores the same work would
-take about 150 minutes, over the 120-minute limit of a CI run. The ten `dc`
-runs are most of it. Each waits 6.1 us for the DAC sink-side bias to settle
-before it averages its 128 codes, so a faster start-up of that bias would
-shorten it most.
+CI misses its 30-minute aim, and the budget of 150 CPU minutes and 25 minutes
+on 8 cores is not met. On a machine with 2 cores the same work would take
+about 150 minutes, over the 120-minute limit of a CI run. The trim bench is
+over half of it. It searches each comparator's switching point in turn on the
+shared input, up to about 100 clock cycles a run at 1.2 to 1.6 s of CPU each, and
+its 30 s budget would need a cheaper decision cycle or fewer decisions. The
+dc runs are over their 7-minute budget by 6% to 34%, and the startup bench,
+whose quantizer made it slower without KLU (KLU fails there with the TEST
+switches), is over its share too.
 
 ## 5. Repository
 
 | Path | Contents |
 |---|---|
 | `cells/` | one subcircuit a file, the modulator at the top |
+| `layout/` | the placement script of the drawn first integrator and its picture script |
 | `benches/` | ngspice testbenches and their Python measurement scripts |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `signoff/` | the sign-off configurations, the locked limits and the pending list |
+| `sweeps/` | configurations of the crossed-corner and mismatch runs |
 | `tests/` | unit tests of the measurement scripts, their cases and the planted faults |
-| `doc/` | the design review and a note on each design failure met |
+| `doc/` | the design review, the crossed-corner record, the layout picture and a note on each design failure met |
