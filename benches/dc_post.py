@@ -13,11 +13,10 @@ import sys
 
 import numpy as np
 
-from waveform import BenchError, column, load, publish, read_params, read_table  # noqa: F401
+from waveform import BenchError, column, deck_params, load, publish, read_params, read_table  # noqa: F401
 
 BITS = 7
 DATA_FILE = "dc.dat"
-DECK_FILE = "run.sp"
 
 
 # ------------------------------------------------------------------------------
@@ -87,14 +86,7 @@ def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
 
     def compute():
-        try:
-            with open(os.path.join(folder, DECK_FILE)) as handle:
-                params = read_params(handle.read())
-        except OSError as error:
-            raise BenchError(f"cannot read the deck: {error.strerror}")
-        for name in ("vdd", "dc_input", "t_sample", "tcycle", "ncodes"):
-            if name not in params:
-                raise BenchError(f"deck sets no .param {name}")
+        params = deck_params(folder, ("vdd", "dc_input", "t_sample", "tcycle", "ncodes"))
         return figures(load(folder, DATA_FILE), params)
 
     return publish("dc_post", compute)

@@ -8,11 +8,10 @@ import sys
 
 import numpy as np
 
-from waveform import BenchError, column, crossings, load, publish, read_params
+from waveform import BenchError, column, crossings, deck_params, load, publish
 
 RAMP_FILE = "qswitch_ramp.dat"
 CLOCK_FILE = "qswitch_clock.dat"
-DECK_FILE = "run.sp"
 SIGNAL_LOW = 0.5
 SIGNAL_HIGH = 1.3
 STEP_V = 0.1
@@ -97,14 +96,7 @@ def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
 
     def compute():
-        try:
-            with open(os.path.join(folder, DECK_FILE)) as handle:
-                params = read_params(handle.read())
-        except OSError as error:
-            raise BenchError(f"cannot read the deck: {error.strerror}")
-        for name in ("t_clocked", "step_after", "tcycle", "test_current"):
-            if name not in params:
-                raise BenchError(f"deck sets no .param {name}")
+        params = deck_params(folder, ("t_clocked", "step_after", "tcycle", "test_current"))
         return figures(load(folder, RAMP_FILE), load(folder, CLOCK_FILE), params)
 
     return publish("qswitch_post", compute)

@@ -35,6 +35,19 @@ def read_params(deck_text):
     return params
 
 
+def deck_params(folder, names, deck="run.sp"):
+    """The deck's .param values, which must hold every one of names."""
+    try:
+        with open(os.path.join(folder, deck)) as handle:
+            params = read_params(handle.read())
+    except OSError as error:
+        raise BenchError(f"cannot read the deck: {error.strerror}")
+    missing = [name for name in names if name not in params]
+    if missing:
+        raise BenchError(f"deck sets no .param {', '.join(missing)}")
+    return params
+
+
 # ------------------------------------------------------------------------------
 # Waveform tables
 # ------------------------------------------------------------------------------
