@@ -56,7 +56,25 @@ ff_1v62_hot, under the 60 dB design target, which no row holds.
 3. Quantizer
 ============
 
-@@QUANTIZER@@
+The quantizer testbenches were run again on the cells of commit 9f042d2,
+after the series switches were split and the comparator bias was changed.
+The table gives the worst voltage across a tied input pair in TEST with the
+loop railed (``test_isolation``, 1 mV), the worst series switch resistance
+(``quantizer_switch_ron``, 1 kOhm), the delay it adds from the Rs node and the
+comparator's decision time from the CLK pin.
+
+============  ==========  ===========  ==========  ===========
+Corner        Tie (mV)    Ron (Ohm)    Delay (ps)  Decide (ns)
+============  ==========  ===========  ==========  ===========
+ff_1v62_hot   0.23        248          141         1.07
+ss_1v98_cold  0.25        230          52          0.76
+ss_low_rc     0.48        759          338         1.03
+ff_high_rc    0.23        164          56          0.87
+sf            0.22        264          80          0.89
+fs            0.25        220          107         0.87
+============  ==========  ===========  ==========  ===========
+
+@@TRIM@@
 
 4. Failures met
 ===============

@@ -96,7 +96,19 @@ its schematic in netgen, and meets ota1_pm at tt, ss_cold and ff_hot. It is
 333.9 um by 419.4 um (0.140 mm2). Its picture is `doc/integrator1_layout.png`,
 made by `layout/picture.py`.
 
-@@MISMATCH@@
+The whole modulator was also run under mismatch at tt outside CI
+(`make mismatch` of 2026-12-20 on the cells of commit 9f042d2, four fixed
+seeds at each of -1/4 and +1/4 of full scale, extracted first integrator).
+Every run is within 1% of full scale, and the table below lists them. A mean
+code moves in steps of 1/448 of full scale, so 0.22% and 0.45% are one and
+two such steps.
+
+| Seed | Mean code at -1/4 | Error | Mean code at +1/4 | Error |
+|---|---|---|---|---|
+| 1 | -0.2545 | 0.45% | 0.2522 | 0.22% |
+| 2 | -0.2522 | 0.22% | 0.2478 | 0.22% |
+| 3 | -0.2478 | 0.22% | 0.2522 | 0.22% |
+| 4 | -0.2545 | 0.45% | 0.2478 | 0.22% |
 
 The block testbenches were also run at crossed corners outside CI (ff at
 1.62 V and 125 C, ss at 1.98 V and -40 C, ss with low passives, ff with high
