@@ -74,7 +74,17 @@ sf            0.22        264          80          0.89
 fs            0.25        220          107         0.87
 ============  ==========  ===========  ==========  ===========
 
-@@TRIM@@
+The trim testbench ran at sf and fs with four mismatch seeds at each of the
+comparator_offset row's four supply and temperature points, codes found at
+27 C and 1.8 V (``make crossed`` of 2026-12-20 on the cells of commit
+9f042d2). The worst offset after trim was 6.25 mV (sf, 125 C, 1.62 V) against
+12 mV, and no comparator was flagged. The untrimmed offsets reached 19.0 mV
+at sf and 16.7 mV at fs.
+
+A first run with two seeds at each point could not be judged at one point,
+because both seeds gave the same figure on the bisection's 0.5 mV grid, and
+signoff takes that as a sign that mismatch does not act. The run therefore
+uses four seeds.
 
 4. Failures met
 ===============
