@@ -17,6 +17,7 @@ SIGNAL_HIGH = 1.3
 STEP_V = 0.1
 MISSING = 1000.0
 SKIPPED_EDGES = 2
+JUDGED_EDGES = 3
 
 
 # ------------------------------------------------------------------------------
@@ -58,6 +59,7 @@ def decision_ns(table, edges, period):
     half = column(table, "v(vdd)")[0] / 2
     changes = crossings(time, column(table, "v(cmp3)"), half, 0)
     worst = 0.0
+    judged = 0
     for edge in edges[SKIPPED_EDGES:]:
         if edge + period > time[-1]:
             break
@@ -65,6 +67,9 @@ def decision_ns(table, edges, period):
         if len(inside) == 0:
             return MISSING
         worst = max(worst, (inside[0] - edge) * 1e9)
+        judged += 1
+    if judged < JUDGED_EDGES:
+        return MISSING
     return worst
 
 

@@ -160,3 +160,10 @@ def test_missing_files_fail(tmp_path, script):
                             capture_output=True, text=True)
     assert result.returncode != 0
     assert " = " not in result.stdout
+
+
+def test_clock_that_stops_reads_failing_number():
+    table = clocked_table()
+    stopped = table["time"] > CLOCKED + 2.5 * PERIOD
+    table["v(clk)"] = np.where(stopped, 0.0, table["v(clk)"])
+    assert qswitch_post.figures(ramp_table(300, 300), table, params())["decision_ns"] == qswitch_post.MISSING
