@@ -9,12 +9,10 @@ import sys
 
 import numpy as np
 
+from waveform import BenchError, publish
+
 NO_MARGIN = -999.0
 NO_CROSSING = 0.0
-
-
-class BenchError(Exception):
-    pass
 
 
 # ------------------------------------------------------------------------------
@@ -169,17 +167,10 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     folder = os.environ.get("SIGNOFF_DIR", ".")
-    try:
-        if args.kind == "amplifier":
-            results = amplifier_figures(folder, args.output_file, args.ground_file, args.common_file)
-        else:
-            results = reference_figures(folder, args.loop_file)
-    except BenchError as error:
-        print(f"loopgain: {error}", file=sys.stderr)
-        return 1
-    for name, value in results.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    if args.kind == "amplifier":
+        return publish("loopgain", lambda: amplifier_figures(folder, args.output_file, args.ground_file,
+                                                             args.common_file))
+    return publish("loopgain", lambda: reference_figures(folder, args.loop_file))
 
 
 if __name__ == "__main__":
