@@ -216,3 +216,16 @@ or run that covers it.
        tied to VCM in TEST. The delay from the Rs node to the comparator
        input rose to 344 ps at ss_cold.
      - Row ``test_isolation`` at every corner; the crossed-corner run.
+   * - R19
+     - Found while the trim testbench was rebuilt. The first decision after
+       the shared input steps by 758 mV is off by 1.75 mV, and a 50 mV step
+       moves the switching point by 0.23 mV. The slow node was not isolated.
+     - low
+     - None in the comparator yet. In the loop the quantizer input moves by
+       a few LSBs (125 mV each) a cycle, so the error stays under the 2.3 mV
+       left spare in the 12 mV offset budget. The trim testbench measures the
+       static switching point after one settling cycle, which is what the
+       offset row defines.
+     - Row ``comparator_offset`` (static); the model will take the comparator
+       delay and offsets, and the agreement run compares it with the
+       transistors, which carry this memory.
