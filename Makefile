@@ -10,7 +10,7 @@ CORNER  ?= tt
 JOBS    ?= 8
 CROSSED := ff_1v62_hot,ss_1v98_cold,ss_low_rc,ff_high_rc,sf,fs
 
-.PHONY: all convert layout unit signoff test crossed mismatch clean
+.PHONY: all convert layout unit signoff test crossed mismatch offsets clean
 
 all: convert
 
@@ -49,6 +49,13 @@ crossed: layout
 mismatch: layout
 	signoff sim sweeps/mismatch.toml dc --corner tt --samples 4 -j $(JOBS) \
 	    --out build/sweeps/mismatch
+
+# comparator offsets before and after trim, eight seeds at three corners
+offsets:
+	signoff sim sweeps/offsets.toml offsets -j $(JOBS) --out build/sweeps/offsets
+	$(PYTHON) benches/offsets_summary.py build/sweeps/offsets/spec/offsets \
+	    > build/sweeps/offsets/summary.txt
+	cat build/sweeps/offsets/summary.txt
 
 clean:
 	rm -rf build

@@ -12,31 +12,33 @@ dc testbench of the whole modulator
 * ------------------------------------------------------------------------------
 * Timing
 * ------------------------------------------------------------------------------
-* The post-processor reads these as literal numbers. The 128-code window
-* opens 2.7 us after the supply reaches 90%, 0.7 us after every DAC unit
-* current is within 1% of its final value at every corner.
+* The post-processor reads these as literal numbers. The run starts from
+* the operating point with the clock low, so the bias is settled and the
+* integrators may rest at a rail. The loop recovers within 20 cycles (tt and
+* ss_cold), and the 128-code window opens 40 cycles after the first clock
+* edge. Power-up is the startup testbench's.
 .param tcycle=25n
-.param t_clock=1.1u
-.param t_sample=3.5995u
+.param t_clock=0.1u
+.param t_sample=1.0995u
 .param ncodes=128
 
 * ------------------------------------------------------------------------------
 * Supply and references
 * ------------------------------------------------------------------------------
-Vdd        vdd      0  PWL(0 0 1u {vdd})
-Vrefp_src  vrefp_s  0  PWL(0 0 1u {vrefp})
+Vdd        vdd      0  {vdd}
+Vrefp_src  vrefp_s  0  {vrefp}
 Rrefp      vrefp_s  vrefp  10
 Crefp      vrefp    0  100p
-Vrefn_src  vrefn_s  0  PWL(0 0 1u {vrefn})
+Vrefn_src  vrefn_s  0  {vrefn}
 Rrefn      vrefn_s  vrefn  10
 Crefn      vrefn    0  100p
 
 * ------------------------------------------------------------------------------
 * Input, 100 Ohm a side
 * ------------------------------------------------------------------------------
-Vinp  inp_s  0  PWL(0 0 1u {0.9 + dc_input/2})
+Vinp  inp_s  0  {0.9 + dc_input/2}
 Rinp  inp_s  inp  100
-Vinn  inn_s  0  PWL(0 0 1u {0.9 - dc_input/2})
+Vinn  inn_s  0  {0.9 - dc_input/2}
 Rinn  inn_s  inn  100
 
 * ------------------------------------------------------------------------------
@@ -44,7 +46,7 @@ Rinn  inn_s  inn  100
 * ------------------------------------------------------------------------------
 Vclk   clk_s  0  PULSE(0 {vdd} {t_clock} 0.2n 0.2n 12.3n {tcycle})
 Rclk   clk_s  clk  50
-Vone   one_s  0  PWL(0 0 1u {vdd})
+Vone   one_s  0  {vdd}
 Rone   one_s  one  1k
 Vzero  zero   0  0
 Rtest  zero   test  1k
@@ -57,13 +59,14 @@ Xmod vdd 0 vrefp vrefn inp inn clk test half
 + cmp0 cmp1 cmp2 cmp3 cmp4 cmp5 cmp6 vcm
 + modulator
 
-* KLU cuts the matrix factor time of this size of netlist by about half
-.option klu
+* KLU cuts the matrix factor time of this size of netlist by about half.
+* Spice3 gmin stepping is tried before source stepping.
+.option klu gminsteps=5
 
 .control
 set num_threads=1
 save v(vdd) v(vrefp) v(vrefn) i(vdd) i(vrefp_src) i(vrefn_src) v(vcm) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(xmod.out1p) v(xmod.out1n) v(xmod.out2p) v(xmod.out2n)
-tran 0.1n 6.85u 0 2n
+tran 0.1n 4.35u 0 2n
 let out1p = v(xmod.out1p)
 let out1n = v(xmod.out1n)
 let out2p = v(xmod.out2p)

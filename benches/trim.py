@@ -15,12 +15,11 @@ COMPARATORS = 7
 CODE_BITS = 4
 LSB_V = 0.125                  # ladder step between neighbouring thresholds
 WINDOW_V = LSB_V / 2           # switching point search, either side of the threshold
-TRIMMED_RESOLUTION_V = 0.0005
-TRIMMED_SPAN_V = 0.008         # first search around the threshold
+TRIMMED_RESOLUTION_V = 0.001
+TRIMMED_SPAN_V = 0.008         # first search around the threshold, four decisions
 UNTRIMMED_RESOLUTION_V = 0.001
-UNTRIMMED_VDD = 1.62
-UNTRIMMED_TEMP = -40
 UNTRIMMED_SPAN_V = 0.012       # first search around the offset that the code implies
+UNTRIMMED_FLAG = "--untrimmed"  # also measure the untrimmed switching points
 TRIM_STEP_V = 0.0053           # nominal trim step, input-referred
 FAILED_MV = 1000.0             # offset of a comparator that never flips in its window
 SEARCH_VDD = 1.8
@@ -176,13 +175,14 @@ def deck(header, netlist, quantizer=QUANTIZER):
         f".include {header}",
         "",
         "* The codes are searched here, then the run moves to its own supply and",
-        "* temperature. The tighter reltol keeps numerical noise in the latch",
-        "* decision below the bisection resolution. KLU is left out because,",
-        "* with the TEST ties closed, it failed to converge at every step",
-        "* longer than about 100 ps and a cycle took a minute.",
+        "* temperature. At the default reltol one switching point moved by 3.5 mV",
+        "* (tt, 1.62 V, 125 C), so the tighter reltol stays. Spice3 gmin stepping",
+        "* finds the operating point in about 200 iterations where the default",
+        "* took 2000. KLU is left out because, with the TEST ties closed, it",
+        "* failed to converge at every step longer than about 100 ps.",
         f".param vdd={SEARCH_VDD}",
         f".temp {SEARCH_TEMP}",
-        ".option noinit reltol=3e-4",
+        ".option noinit reltol=3e-4 gminsteps=5",
         f".include {netlist}",
         f".include {quantizer}",
         f".save {' '.join(f'v({name})' for name in outputs.split())}",
@@ -394,8 +394,8 @@ def measure(bench, centres, resolution, guesses=None, span=None, order=None):
     """Switching point of each comparator in turn, on the shared input.
 
     Each search starts with one cycle at its first input, whose decision is
-    not used, because the first decision after a step of several hundred
-    millivolts is disturbed by a few millivolts.
+    not used, because the first decision after a step of 125 mV can be off by
+    about 3 mV.
     """
     points = np.full(len(centres), np.nan)
     for k in range(len(centres)) if order is None else order:
@@ -416,8 +416,13 @@ def untrimmed_guesses(found, centres, bits=CODE_BITS):
     return np.where(flagged(found, bits), np.nan, centres + offsets)
 
 
-def untrimmed_point(vdd, temp):
-    return abs(vdd - UNTRIMMED_VDD) < 1e-6 and abs(temp - UNTRIMMED_TEMP) < 1e-6
+def untrimmed_wanted(arguments):
+    """True when the run also measures the untrimmed switching points."""
+    if not arguments:
+        return False
+    if list(arguments) == [UNTRIMMED_FLAG]:
+        return True
+    raise ValueError(f"unknown arguments {' '.join(arguments)}; the only one is {UNTRIMMED_FLAG}")
 
 
 def report(found, trimmed, untrimmed, centres, seconds):
@@ -435,8 +440,9 @@ def report(found, trimmed, untrimmed, centres, seconds):
     ]) + "\n"
 
 
-def main():
+def main(arguments):
     start = time.process_time()
+    untrimmed_run = untrimmed_wanted(arguments)
     folder, header, netlist, vdd, temp = environment()
     path = os.path.join(folder, "trim.cir")
     with open(path, "w") as handle:
@@ -470,9 +476,9 @@ def main():
 
     # untrimmed switching points, from the last threshold down
     # They cost as much as the trimmed ones and no row judges them, so only the
-    # run at the untrimmed point measures them.
+    # recorded offsets run (make offsets) measures them.
     untrimmed = np.full(COMPARATORS, np.nan)
-    if untrimmed_point(vdd, temp):
+    if untrimmed_run:
         bench.half(True)
         bench.codes(np.full(COMPARATORS, ZERO_TRIM_CODE))
         untrimmed = measure(bench, centres, UNTRIMMED_RESOLUTION_V, untrimmed_guesses(found, centres),
@@ -484,14 +490,14 @@ def main():
     print(text, file=sys.stderr, end="")
 
     print(f"offset_mv = {worst_error_mv(trimmed, centres):.3f}")
-    if untrimmed_point(vdd, temp):
+    if untrimmed_run:
         print(f"offset_untrimmed_mv = {worst_error_mv(untrimmed, centres):.3f}")
     return 0
 
 
 if __name__ == "__main__":
     try:
-        sys.exit(main())
+        sys.exit(main(sys.argv[1:]))
     except (RuntimeError, ValueError, OSError) as error:
         print(f"trim: {error}", file=sys.stderr)
         sys.exit(1)

@@ -137,7 +137,9 @@ or run that covers it.
        so the real worst offset was unknown.
      - high
      - The search window covers half an LSB (62.5 mV) either side of each
-       threshold, and a comparator that never flips in it reads 1000 mV.
+       threshold, and a comparator that never flips in it reads 1000 mV. The
+       resolution is 1 mV, four decisions over +-8 mV after one settling
+       cycle.
      - Unit tests in ``tests/test_trim.py`` (a 30 mV residue reads 30 mV, a
        dead comparator reads 1000); row ``comparator_offset`` measured again.
    * - R12
@@ -157,11 +159,12 @@ or run that covers it.
        degeneration, the VBP boost lets go at 90% of the unit current, VBN is
        fed from the VBO diode with a follower of its own, and VBPE has its own
        boost. Every DAC unit current is within 1% 1.7 us after the supply
-       reaches 90% at ss_hot, the slowest corner. The dc window now opens
-       2.7 us after the supply reaches 90%.
+       reaches 90% at ss_hot, the slowest corner. The dc testbench now starts
+       from the operating point, so its bias is settled by construction, and
+       power-up is judged by the startup testbench.
      - Project row ``dac_bias_settle`` (bench ``startup``, 2 us at every
-       corner); rows ``dc_typical`` and ``dc_corners`` with the window margin
-       stated in the README.
+       corner); rows ``dc_typical`` and ``dc_corners``, whose window opens 40
+       cycles after the first clock edge (README section 2).
    * - R14
      - The loop-gain crossover in ota1.sp, ota2.sp and bias.sp interpolated
        the phase without unwrapping, so a loop at -1 degree could print about
@@ -219,13 +222,17 @@ or run that covers it.
    * - R19
      - Found while the trim testbench was rebuilt. The first decision after
        the shared input steps by 758 mV is off by 1.75 mV, and a 50 mV step
-       moves the switching point by 0.23 mV. The slow node was not isolated.
+       moves the switching point by 0.23 mV. A trial search that kept the
+       first decision after each 125 mV step (tt, 1.98 V, 125 C) found it
+       wrong with the input about 3 mV past the switching point. The slow
+       node was not isolated.
      - low
      - None in the comparator yet. In the loop the quantizer input moves by
-       a few LSBs (125 mV each) a cycle, so the error stays under the 2.3 mV
-       left spare in the 12 mV offset budget. The trim testbench measures the
-       static switching point after one settling cycle, which is what the
-       offset row defines.
+       a few LSBs (125 mV each) a cycle, so this error reaches about 3 mV,
+       more than the 2.3 mV left spare in the 12 mV offset budget. It enters
+       the loop where the quantization error does and is shaped with it. The
+       trim testbench measures the static switching point after one settling
+       cycle, which is what the offset row defines.
      - Row ``comparator_offset`` (static); the model will take the comparator
        delay and offsets, and the agreement run compares it with the
        transistors, which carry this memory.

@@ -98,7 +98,18 @@ def test_measure_bisects_each_comparator_on_shared_input():
     quantizer = SharedInput(offsets)
     points = trim.measure(quantizer, centres, trim.TRIMMED_RESOLUTION_V, order=range(6, -1, -1))
     assert np.allclose((points - centres) * 1e3, offsets, atol=RESOLUTION_MV)
-    assert quantizer.cycles == trim.COMPARATORS * (8 + 1)
+    # seven halvings take the 125 mV window to 1 mV, after one settling cycle
+    assert quantizer.cycles == trim.COMPARATORS * (7 + 1)
+
+
+def test_trimmed_search_costs_five_cycles_a_comparator():
+    """Residues inside the first span take one settling cycle and four decisions."""
+    offsets = [6.6, -6.9, 0.2, 3.1, -4.4, 5.5, -0.7]
+    quantizer = SharedInput(offsets)
+    centres = trim.thresholds()
+    points = trim.measure(quantizer, centres, trim.TRIMMED_RESOLUTION_V, centres, trim.TRIMMED_SPAN_V)
+    assert np.allclose((points - centres) * 1e3, offsets, atol=RESOLUTION_MV / 2)
+    assert quantizer.cycles == trim.COMPARATORS * 5
 
 
 def test_untrimmed_guesses_follow_codes():
@@ -238,11 +249,12 @@ def test_switching_point_in_narrow_rest_of_window():
     assert math.isnan(point)
 
 
-def test_untrimmed_offsets_only_at_their_point():
-    assert trim.untrimmed_point(1.62, -40)
-    assert not trim.untrimmed_point(1.98, -40)
-    assert not trim.untrimmed_point(1.62, 125)
-    assert not trim.untrimmed_point(1.8, 27)
+def test_untrimmed_offsets_only_when_asked():
+    assert not trim.untrimmed_wanted([])
+    assert trim.untrimmed_wanted(["--untrimmed"])
+    for garbled in (["--untrimed"], ["--untrimmed", "--untrimmed"], ["1.62"]):
+        with pytest.raises(ValueError):
+            trim.untrimmed_wanted(garbled)
 
 
 def test_report_marks_untrimmed_offsets_not_measured():

@@ -82,10 +82,7 @@ against 2 us (`dac_bias_settle`, bench `startup`).
 The same run gives these figures that no row holds. The series switches add
 35 to 333 ps from the Rs node to the comparator inputs (ss_cold the slowest),
 and a comparator decides within 1.28 ns of the rising clock edge at the CLK
-pin (ss_hot). Untrimmed, the comparators' switching points have a sigma of
-7.5 mV over the 168 comparators of the runs at 1.62 V and -40 C (56 at tt),
-so the +-40 mV trim range covers 5.3 sigma, and the worst is 19.5 mV
-(ss_cold). No comparator was flagged. Both integrators swing at most 0.23 V
+pin (ss_hot). Both integrators swing at most 0.23 V
 and 0.34 V a side from VCM while converting +-1/4 of full scale (ff_cold).
 The dc window opens 2.7 us after the supply reaches 90%, 0.76 us after the
 slowest DAC unit current has settled.
@@ -97,8 +94,9 @@ its schematic in netgen, and meets ota1_pm at tt, ss_cold and ff_hot. It is
 made by `layout/picture.py`.
 
 The whole modulator was also run under mismatch at tt outside CI
-(`make mismatch` of 2026-12-20 on the cells of commit 9f042d2, four fixed
-seeds at each of -1/4 and +1/4 of full scale, extracted first integrator).
+(`make mismatch` of 2026-12-20 on the cells and dc testbench of commit
+9f042d2, four fixed seeds at each of -1/4 and +1/4 of full scale, extracted
+first integrator).
 Every run is within 1% of full scale, and the table below lists them. A mean
 code moves in steps of 1/448 of full scale, so 0.22% and 0.45% are one and
 two such steps.
@@ -109,6 +107,26 @@ two such steps.
 | 2 | -0.2522 | 0.22% | 0.2478 | 0.22% |
 | 3 | -0.2478 | 0.22% | 0.2522 | 0.22% |
 | 4 | -0.2545 | 0.45% | 0.2478 | 0.22% |
+
+The comparator offsets before trim are measured outside CI by `make offsets`
+(trim testbench with the untrimmed search added, eight seeds at tt, ss_cold
+and ff_hot, 1.62 V and -40 C, schematic). Its run of 2026-12-20, on the cells
+and testbench of the CI run in section 4, gives an untrimmed sigma of 7.5 mV
+over 168 comparators, so
+the +-40 mV trim range covers 5.3 sigma. The worst untrimmed offset is
+19.5 mV (ss_cold), no comparator was flagged, and after trim the same runs
+leave at most 5.5 mV. The table below gives each comparator's figures over
+the 24 runs.
+
+| Comparator | Untrimmed mean | Untrimmed sigma | Worst after trim |
+|---|---|---|---|
+| 0 | -2.88 mV | 7.44 mV | 2.5 mV |
+| 1 | -2.49 mV | 7.41 mV | 4.5 mV |
+| 2 | 0.13 mV | 9.03 mV | 3.5 mV |
+| 3 | -1.59 mV | 7.73 mV | 2.5 mV |
+| 4 | -0.35 mV | 8.00 mV | 5.5 mV |
+| 5 | 1.08 mV | 6.40 mV | 3.5 mV |
+| 6 | 3.16 mV | 5.35 mV | 4.5 mV |
 
 The block testbenches were also run at crossed corners outside CI (ff at
 1.62 V and 125 C, ss at 1.98 V and -40 C, ss with low passives, ff with high
@@ -129,11 +147,12 @@ make convert                 # mean_code, error_pct, power_mw, both swings
 bash .ci/run                 # unit tests, then signoff run on each configuration
 ```
 
-Two longer runs are kept out of CI and recorded in section 2.
+Three longer runs are kept out of CI and recorded in section 2.
 
 ```
 make crossed                 # block testbenches at crossed process, supply, temperature and RC
 make mismatch                # whole modulator at tt with four fixed mismatch seeds
+make offsets                 # comparator offsets before and after trim, 24 runs
 ```
 
 The tools below are required. `signoff` is the project's sign-off command, and
@@ -191,6 +210,6 @@ switches), is over its share too.
 | `layout/` | the placement script of the drawn first integrator and its picture script |
 | `benches/` | ngspice testbenches and their Python measurement scripts |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
-| `sweeps/` | configurations of the crossed-corner and mismatch runs |
+| `sweeps/` | configurations of the crossed-corner, mismatch and offset runs |
 | `tests/` | unit tests of the measurement scripts, their cases and the planted faults |
 | `doc/` | the design review, the crossed-corner record, the layout picture and a note on each design failure met |
