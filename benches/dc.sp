@@ -14,9 +14,9 @@ dc testbench of the whole modulator
 * ------------------------------------------------------------------------------
 * The post-processor reads these as literal numbers. The run starts from
 * the operating point with the clock low, so the bias is settled and the
-* integrators may rest at a rail. The loop recovers within 20 cycles (tt and
-* ss_cold), and the 128-code window opens 40 cycles after the first clock
-* edge. Power-up is the startup testbench's.
+* integrators may rest at a rail. The loop leaves the rail within 20 cycles
+* at every corner, and the 128-code window opens 40 cycles after the first
+* clock edge. Power-up is the startup testbench's.
 .param tcycle=25n
 .param t_clock=0.1u
 .param t_sample=1.0995u
@@ -60,7 +60,9 @@ Xmod vdd 0 vrefp vrefn inp inn clk test half
 + modulator
 
 * KLU cuts the matrix factor time of this size of netlist by about half.
-* Spice3 gmin stepping is tried before source stepping.
+* The operating point costs about 2500 iterations at tt with spice3 gmin
+* stepping or the default ladder alike. Source stepping finds it at every
+* corner but ss_cold, where only ngspice's transient operating point does.
 .option klu gminsteps=5
 
 .control

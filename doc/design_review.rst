@@ -200,11 +200,14 @@ or run that covers it.
        about 110 minutes on 2 cores, before the model, agreement and layout
        runs. qswitch spent 6.6 minutes a run on an 81-point DC sweep.
      - medium
-     - qswitch takes its on-resistance from a slow ramp in one transient, and
-       the dc window opens 2.5 us earlier with a 2 ns step limit. The startup
-       and trim testbenches grew with the real quantizer, and a clean-clone CI
-       took 38.4 minutes and about 300 CPU minutes on 8 cores, so the budget
-       is not met yet (README section 4).
+     - Three attempts (README section 4). qswitch takes its on-resistance from
+       a slow ramp, the trim search reads 1 mV with four decisions and leaves
+       the untrimmed search to ``make offsets``, and the dc testbench starts
+       from the operating point. Cheaper solver settings moved trim switching
+       points or startup currents and were dropped. A clean-clone CI now takes
+       27.0 minutes and 207 CPU minutes, against 25 and 150, and a trim run
+       42 to 82 s against 30 s, so the budget stays open. The dc runs (at most
+       336 s) and qswitch (at most 42 s) meet theirs.
      - CPU time of every bench and the CI wall time, recorded in the README
        with the run that made them.
    * - R18

@@ -42,7 +42,7 @@ Rin, so full scale tracks the input resistors.
 
 The table below gives every figure of the specification's rows that has a
 bench now, from the `signoff run` of the clean-clone `.ci/run` of 2026-12-20
-at commit 9f042d2, at the five locked corners (tt; ss_cold and ss_hot at
+at commit 4f2df3e, at the five locked corners (tt; ss_cold and ss_hot at
 1.62 V; ff_cold and ff_hot at 1.98 V; -40 C and 125 C). Each is the worst over
 those corners unless a corner is named. The view column says what was
 simulated. Schematic means the SPICE netlist with junction areas and
@@ -52,7 +52,7 @@ extracted for capacitance, with the other blocks as schematic.
 | Row | Figure | Limit | Worst (corner) | View | Met |
 |---|---|---|---|---|---|
 | dc_typical | mean code error at +-1/4 of full scale, tt | 1% of FS | 0.22% (tt, +1/4) | extracted | yes |
-| dc_corners | the same at every corner | 2% of FS | 0.45% (ss_cold, ff_cold) | extracted | yes |
+| dc_corners | the same at every corner | 2% of FS | 0.67% (ss_cold, +1/4) | extracted | yes |
 | power | supply and reference power, tt, 1.8 V, 40 MHz | 8 mW | 3.06 mW (tt); 3.95 mW at ff_cold | extracted | yes |
 | ota1_ugbw | OTA1 unity-gain frequency in its integrator | 80 MHz min | 86.6 MHz (ss_hot) | extracted | yes |
 | ota1_pm | OTA1 phase margin | 50 deg min | 54.4 deg (ff_cold) | extracted | yes |
@@ -64,8 +64,8 @@ extracted for capacitance, with the other blocks as schematic.
 | bias_level | voltage across Rb over VREFP - VREFN | 0.98 to 1.02 | 0.99998 to 1.00004 | extracted | yes |
 | ota1_cmfb_startup | first integrator CM error after power-up | 20 mV | 17.8 mV (ss_cold) | extracted | yes |
 | ota2_cmfb_startup | second integrator CM error after power-up | 20 mV | 10.8 mV (ss_cold) | extracted | yes |
-| comparator_offset | worst offset after trim, 8 seeds, tt, ss_cold, ff_hot, every supply and temperature | 12 mV | 6.75 mV (ff_hot, 125 C, 1.62 V) | schematic | yes |
-| comparator_offset_stretch | the same, stretch row | 8 mV | 6.75 mV | schematic | yes |
+| comparator_offset | worst offset after trim, 8 seeds, tt, ss_cold, ff_hot, every supply and temperature | 12 mV | 6.5 mV (ff_hot, 125 C, 1.62 V) | schematic | yes |
+| comparator_offset_stretch | the same, stretch row | 8 mV | 6.5 mV | schematic | yes |
 | dac1_unit_sigma | DAC1 unit current sigma, 50 seeds, tt | 0.15% | 0.069% | schematic | yes |
 | model_sndr, model_dr_stretch, model_agreement | real-number model | | not built | | no |
 | logic and flow rows | test controller | | not built | | no |
@@ -82,10 +82,16 @@ against 2 us (`dac_bias_settle`, bench `startup`).
 The same run gives these figures that no row holds. The series switches add
 35 to 333 ps from the Rs node to the comparator inputs (ss_cold the slowest),
 and a comparator decides within 1.28 ns of the rising clock edge at the CLK
-pin (ss_hot). Both integrators swing at most 0.23 V
-and 0.34 V a side from VCM while converting +-1/4 of full scale (ff_cold).
-The dc window opens 2.7 us after the supply reaches 90%, 0.76 us after the
-slowest DAC unit current has settled.
+pin (ss_hot). Both integrators swing at most 0.22 V and 0.35 V a side from
+VCM while converting +-1/4 of full scale (ff_cold). The offsets after trim are
+read to 1 mV, the midpoint of the last bisection step.
+
+The dc testbench starts from the operating point with the clock low, so the
+bias is settled and the integrators may rest at a rail. At ss_cold only
+ngspice's transient operating point converges, which signoff notes. In every
+run of this CI the loop leaves the rail within 20 cycles, and the 128-code
+window opens 40 cycles after the first clock edge. A mean code moves in steps
+of 1/448 of full scale, so 0.22% and 0.67% are one and three such steps.
 
 The drawn first integrator (`signoff run signoff/integrator1.toml` in the same
 CI run) passes DRC in the kit's KLayout deck and Magic's full rules, matches
@@ -97,9 +103,7 @@ The whole modulator was also run under mismatch at tt outside CI
 (`make mismatch` of 2026-12-20 on the cells and dc testbench of commit
 9f042d2, four fixed seeds at each of -1/4 and +1/4 of full scale, extracted
 first integrator).
-Every run is within 1% of full scale, and the table below lists them. A mean
-code moves in steps of 1/448 of full scale, so 0.22% and 0.45% are one and
-two such steps.
+Every run is within 1% of full scale, and the table below lists them.
 
 | Seed | Mean code at -1/4 | Error | Mean code at +1/4 | Error |
 |---|---|---|---|---|
@@ -109,14 +113,13 @@ two such steps.
 | 4 | -0.2545 | 0.45% | 0.2478 | 0.22% |
 
 The comparator offsets before trim are measured outside CI by `make offsets`
-(trim testbench with the untrimmed search added, eight seeds at tt, ss_cold
-and ff_hot, 1.62 V and -40 C, schematic). Its run of 2026-12-20, on the cells
-and testbench of the CI run in section 4, gives an untrimmed sigma of 7.5 mV
-over 168 comparators, so
-the +-40 mV trim range covers 5.3 sigma. The worst untrimmed offset is
-19.5 mV (ss_cold), no comparator was flagged, and after trim the same runs
-leave at most 5.5 mV. The table below gives each comparator's figures over
-the 24 runs.
+(the trim testbench with the untrimmed search added, eight seeds at tt,
+ss_cold and ff_hot, 1.62 V and -40 C, schematic). Its run of 2026-12-20, on
+the cells and testbench of the CI run in section 4, gives an untrimmed sigma
+of 7.5 mV over 168 comparators, so the +-40 mV trim range covers 5.3 sigma.
+The worst untrimmed offset is 19.5 mV (ss_cold), no comparator was flagged,
+and after trim the same runs leave at most 5.5 mV. The table below gives each
+comparator's figures over the 24 runs.
 
 | Comparator | Untrimmed mean | Untrimmed sigma | Worst after trim |
 |---|---|---|---|
@@ -172,35 +175,54 @@ failing item is on the pending list in `signoff/pending`.
 
 CI prints `signoff/pending`, which lists every row of the specification not met
 yet and every part not built yet: the real-number model (with the switch delay
-it must take), the test controller with its OpenROAD flow, and two of the four
-planted faults. Every transistor row is met.
+it must take), the test controller with its OpenROAD flow, two of the four
+planted faults, and the CI budget below. Every transistor row is met.
 
 CI runs every bench at every corner that its rows name. The clean-clone
-`.ci/run` of 2026-12-20 at commit 9f042d2, with an empty HOME, took 38.4
-minutes of wall time on this machine's 8 cores and about 300 CPU minutes. The
-table below gives the time of each run in that CI run, taken from its run
-folder, with one run on each core.
+`.ci/run` of 2026-12-20 at commit 4f2df3e, with an empty HOME, passed in 27.0
+minutes of wall time on this machine's 8 cores and used 207 CPU minutes (the
+user and system time of every process that it waited for). The table below
+gives the time of each run in that CI run, taken from its run folder, with
+one run on each core. The trim testbench prints its own CPU time.
 
 | Bench | Runs | Time a run | Total |
 |---|---|---|---|
-| trim (the real quantizer, code search and one bisection a comparator) | 96 | 70 to 176 s of CPU | 162 min |
-| dc (whole modulator, 6.85 us, extracted first integrator) | 10 | 443 to 564 s | 83 min |
-| startup (bias, both integrators, quantizer, 22 DAC units, 12.5 us) | 5 | 401 to 443 s | 36 min |
-| qswitch (slow ramp, then a clocked run) | 5 | 40 to 60 s | 4.4 min |
-| isolation | 5 | 42 to 63 s | 4.3 min |
-| ota1, ota2, bias | 15 | 1 to 47 s | 4.2 min |
-| dac_unit | 50 | 1 to 2 s | 1.0 min |
-| integrator1 configuration (DRC, LVS, extraction, ota1 and its fault) | 1 | 57 s of CPU | 1 min |
+| trim (the real quantizer, code search and one bisection a comparator) | 96 | 42 to 82 s of CPU | 99.8 min |
+| dc (whole modulator from its operating point, 4.35 us, extracted first integrator) | 10 | 278 to 336 s | 52.0 min |
+| startup (bias, both integrators, quantizer, 22 DAC units, 12.5 us) | 5 | 475 to 520 s | 41.6 min |
+| qswitch (slow ramp, then a clocked run) | 5 | 30 to 42 s | 3.1 min |
+| isolation | 5 | 33 to 37 s | 2.9 min |
+| ota1, ota2, bias | 15 | 1 to 45 s | 4.0 min |
+| dac_unit | 50 | 0.5 to 1.5 s | 0.8 min |
+| integrator1 configuration (DRC, LVS, extraction, ota1 and its fault) | 1 | about 40 s | 1 min |
 
-CI misses its 30-minute aim, and the budget of 150 CPU minutes and 25 minutes
-on 8 cores is not met. On a machine with 2 cores the same work would take
-about 150 minutes, over the 120-minute limit of a CI run. The trim bench is
-over half of it. It searches each comparator's switching point in turn on the
-shared input, up to about 100 clock cycles a run at 1.2 to 1.6 s of CPU each, and
-its 30 s budget would need a cheaper decision cycle or fewer decisions. The
-dc runs are over their 7-minute budget by 6% to 34%, and the startup bench,
-whose quantizer made it slower without KLU (KLU fails there with the TEST
-switches), is over its share too.
+The dc runs meet their budget of 7 minutes and qswitch its minute. CI misses
+its budget of 150 CPU minutes and 25 minutes on 8 cores, and a trim run takes
+more than its 30 s, so the budget stands in `signoff/pending`. Three attempts
+were made.
+
+1. qswitch took its on-resistance from a slow ramp in place of an 81-point DC
+   sweep, and the dc window opened 2.5 us earlier with a 2 ns step limit. The
+   CI run of commit 9f042d2 took 38.4 minutes and about 300 CPU minutes.
+2. Cheaper solver settings, each tried on single runs and dropped. At the
+   default reltol one trim switching point moved by 3.5 mV (tt, 1.62 V,
+   125 C). Device bypass cut the load time by a quarter but made the startup
+   testbench read a DAC1 unit current as never settling. Damped trapezoidal
+   integration changed a trim code found at 27 C. Flipping the startup
+   testbench's DAC units once a cycle in place of twice saved 8%.
+3. The trim search reads each switching point to 1 mV with four decisions in
+   place of five, ngspice finds its operating points by spice3 gmin stepping
+   (about 200 iterations in place of 2000), and the untrimmed search moved to
+   `make offsets`. The dc testbench starts from the operating point, 170
+   clock cycles in place of 230. This is the run above, 27.0 minutes and
+   207 CPU minutes.
+
+A trim run needs 40 clock cycles of the whole quantizer (five for the code
+search, then one settling cycle and four decisions for each comparator), at
+0.8 to 1.8 s of CPU a cycle with eight runs side by side, plus about 7 s to
+read the netlist. Its 30 s budget would need half as many decisions or a
+cheaper decision cycle than this testbench has. On 2 cores the whole CI
+would take about 100 minutes, inside the 120-minute limit of a CI run.
 
 ## 5. Repository
 
