@@ -60,10 +60,9 @@ Xmod vdd 0 vrefp vrefn inp inn clk test half
 + modulator
 
 * KLU cuts the matrix factor time of this size of netlist by about half.
-* The operating point costs about 2500 iterations at tt with spice3 gmin
-* stepping or the default ladder alike. Source stepping finds it at every
-* corner but ss_cold, where only ngspice's transient operating point does.
-.option klu gminsteps=5
+* At ss_cold no stepping finds the operating point and ngspice's transient
+* operating point does.
+.option klu
 
 .control
 set num_threads=1

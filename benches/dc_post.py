@@ -13,7 +13,7 @@ import sys
 
 import numpy as np
 
-from waveform import BenchError, column, deck_params, load, publish, read_params, read_table  # noqa: F401
+from waveform import BenchError, column, deck_params, load, publish
 
 BITS = 7
 DATA_FILE = "dc.dat"

@@ -9,9 +9,9 @@ import sys
 
 import numpy as np
 
-COMPARATORS = 7
+from trim import COMPARATORS, FAILED_MV, REPORT_ROWS as ROWS
+
 TRIM_RANGE_MV = 40.0
-ROWS = ("codes found", "flagged", "trimmed mV", "untrimmed mV")
 
 
 class SummaryError(Exception):
@@ -38,23 +38,32 @@ def read_report(text):
 
 
 def summary(reports):
-    """Untrimmed sigma and worst, trimmed worst, over every comparator of every run."""
+    """Untrimmed sigma and worst, trimmed worst, over every comparator of every run.
+
+    A comparator that never flipped in its search window reads FAILED_MV in
+    the worst figures and is counted, and the sigma is taken over the others.
+    """
     if not reports:
         raise SummaryError("no runs")
+    if any(np.all(np.isnan(report["untrimmed mV"])) for report in reports):
+        raise SummaryError("a run has no untrimmed offsets")
     untrimmed = np.concatenate([report["untrimmed mV"] for report in reports])
     trimmed = np.concatenate([report["trimmed mV"] for report in reports])
     flagged = int(sum(report["flagged"].sum() for report in reports))
-    if np.any(np.isnan(untrimmed)):
-        raise SummaryError("a run has no untrimmed offsets")
-    sigma = float(np.std(untrimmed, ddof=1))
+    found = untrimmed[np.isfinite(untrimmed)]
+    if found.size < 2:
+        raise SummaryError("a sigma needs two untrimmed offsets or more")
+    sigma = float(np.std(found, ddof=1))
     if sigma == 0:
         raise SummaryError("every untrimmed offset is the same, so the runs carry no mismatch")
+    worst = lambda values: float(np.max(np.abs(np.nan_to_num(values, nan=FAILED_MV))))
     return {
         "comparators": untrimmed.size,
+        "never_flipped": int(np.sum(np.isnan(untrimmed)) + np.sum(np.isnan(trimmed))),
         "untrimmed_sigma_mv": sigma,
-        "untrimmed_worst_mv": float(np.max(np.abs(untrimmed))),
+        "untrimmed_worst_mv": worst(untrimmed),
         "trim_range_sigmas": TRIM_RANGE_MV / sigma,
-        "trimmed_worst_mv": float(np.max(np.abs(np.nan_to_num(trimmed, nan=1000.0)))),
+        "trimmed_worst_mv": worst(trimmed),
         "flagged": flagged,
     }
 
@@ -63,8 +72,8 @@ def per_comparator(reports):
     """Mean and sigma of each comparator's untrimmed offset, and its worst after trim."""
     untrimmed = np.array([report["untrimmed mV"] for report in reports])
     trimmed = np.array([report["trimmed mV"] for report in reports])
-    return [(k, float(np.mean(untrimmed[:, k])), float(np.std(untrimmed[:, k], ddof=1)),
-             float(np.max(np.abs(np.nan_to_num(trimmed[:, k], nan=1000.0)))))
+    return [(k, float(np.nanmean(untrimmed[:, k])), float(np.nanstd(untrimmed[:, k], ddof=1)),
+             float(np.max(np.abs(np.nan_to_num(trimmed[:, k], nan=FAILED_MV)))))
             for k in range(COMPARATORS)]
 
 

@@ -13,7 +13,7 @@ import sys
 
 import numpy as np
 
-from waveform import BenchError, column, load, publish, read_table  # noqa: F401
+from waveform import BenchError, column, load, publish
 
 DATA_FILE = "startup.dat"
 CYCLE = 25e-9

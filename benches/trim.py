@@ -22,6 +22,7 @@ UNTRIMMED_SPAN_V = 0.012       # first search around the offset that the code im
 UNTRIMMED_FLAG = "--untrimmed"  # also measure the untrimmed switching points
 TRIM_STEP_V = 0.0053           # nominal trim step, input-referred
 FAILED_MV = 1000.0             # offset of a comparator that never flips in its window
+REPORT_ROWS = ("codes found", "flagged", "trimmed mV", "untrimmed mV")
 SEARCH_VDD = 1.8
 SEARCH_TEMP = 27
 ZERO_TRIM_CODE = 7             # with HALF high, the trim is exactly zero here
@@ -430,11 +431,12 @@ def report(found, trimmed, untrimmed, centres, seconds):
         return " ".join(form.format(value) for value in values)
 
     signed = lambda points: np.where(np.isnan(points), np.nan, (points - centres) * 1e3)
+    codes, flags, after, before = REPORT_ROWS
     return "\n".join([
-        f"codes found     {row(found, '{:7d}')}",
-        f"flagged         {row(flagged(found).astype(int), '{:7d}')}",
-        f"trimmed mV      {row(signed(trimmed), '{:7.2f}')}",
-        f"untrimmed mV    {row(signed(untrimmed), '{:7.2f}')}",
+        f"{codes:16s}{row(found, '{:7d}')}",
+        f"{flags:16s}{row(flagged(found).astype(int), '{:7d}')}",
+        f"{after:16s}{row(signed(trimmed), '{:7.2f}')}",
+        f"{before:16s}{row(signed(untrimmed), '{:7.2f}')}",
         f"offset_mv       {worst_error_mv(trimmed, centres):.2f}",
         f"cpu s           {seconds:.1f}",
     ]) + "\n"

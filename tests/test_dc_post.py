@@ -13,6 +13,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 import dc_post  # noqa: E402
+import waveform  # noqa: E402
 
 VDD = 1.8
 PERIOD = 25e-9
@@ -100,14 +101,14 @@ def test_swing_picks_worst_in_both_orders():
 # ------------------------------------------------------------------------------
 
 def test_garbled_table_fails():
-    with pytest.raises(dc_post.BenchError):
-        dc_post.read_table((ROOT / "tests/cases/dc_garbled.dat").read_text())
+    with pytest.raises(waveform.BenchError):
+        waveform.read_table((ROOT / "tests/cases/dc_garbled.dat").read_text())
 
 
 def test_missing_column_fails():
     table = make_table([4] * 12)
     del table["v(dout3)"]
-    with pytest.raises(dc_post.BenchError):
+    with pytest.raises(waveform.BenchError):
         dc_post.figures(table, params())
 
 
@@ -115,7 +116,7 @@ def test_short_run_fails():
     table = make_table([4] * 12)
     for name in table:
         table[name] = table[name][:100]
-    with pytest.raises(dc_post.BenchError):
+    with pytest.raises(waveform.BenchError):
         dc_post.figures(table, params())
 
 

@@ -10,6 +10,7 @@ import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
 import offsets_summary  # noqa: E402
+import trim  # noqa: E402
 
 
 def report(untrimmed, trimmed, flagged=(0,) * 7):
@@ -58,6 +59,11 @@ def test_flagged_and_unmeasured_comparators():
     without_untrimmed = report([float("nan")] * 7, [0.5] * 7)
     with pytest.raises(offsets_summary.SummaryError):
         offsets_summary.summary([offsets_summary.read_report(without_untrimmed)] * 2)
+    dead = report([1, 2, float("nan"), 4, 5, 6, 7], [0.5] * 7)
+    figures = offsets_summary.summary([offsets_summary.read_report(dead)] * 2)
+    assert figures["untrimmed_worst_mv"] == offsets_summary.FAILED_MV
+    assert figures["never_flipped"] == 2
+    assert figures["untrimmed_sigma_mv"] == pytest.approx(np.std([1, 2, 4, 5, 6, 7] * 2, ddof=1))
     without_mismatch = report([3.0] * 7, [0.5] * 7)
     with pytest.raises(offsets_summary.SummaryError):
         offsets_summary.summary([offsets_summary.read_report(without_mismatch)] * 2)
@@ -83,3 +89,14 @@ def test_main_prints_every_comparator(tmp_path, capsys):
     lines = capsys.readouterr().out.splitlines()
     assert lines[0].split() == ["runs", "2"]
     assert len([line for line in lines if line.split() and line.split()[0].isdigit()]) == 7
+
+
+def test_reads_what_the_trim_bench_writes():
+    centres = trim.thresholds()
+    trimmed = centres + np.array([1.0, -2.0, 0.5, np.nan, 0.0, 3.0, -4.0]) * 1e-3
+    untrimmed = centres + np.array([10.0, -20.0, 5.0, 45.0, 0.0, 30.0, -40.0]) * 1e-3
+    text = trim.report([8, 5, 7, 16, 7, 12, 0], trimmed, untrimmed, centres, 12.0)
+    rows = offsets_summary.read_report(text)
+    assert rows["untrimmed mV"] == pytest.approx([10, -20, 5, 45, 0, 30, -40])
+    assert rows["flagged"].tolist() == [0, 0, 0, 1, 0, 0, 1]
+    assert np.isnan(rows["trimmed mV"][3]) and rows["trimmed mV"][6] == pytest.approx(-4.0)

@@ -13,6 +13,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 import startup_post  # noqa: E402
+import waveform  # noqa: E402
 
 VDD = 1.8
 STEP = 0.5e-9
@@ -138,19 +139,19 @@ def test_levels():
 # ------------------------------------------------------------------------------
 
 def test_garbled_table_fails():
-    with pytest.raises(startup_post.BenchError):
-        startup_post.read_table((ROOT / "tests/cases/startup_garbled.dat").read_text())
+    with pytest.raises(waveform.BenchError):
+        waveform.read_table((ROOT / "tests/cases/startup_garbled.dat").read_text())
 
 
 def test_missing_column_fails():
     table = make_table()
     del table["i(vsnk2)"]
-    with pytest.raises(startup_post.BenchError):
+    with pytest.raises(waveform.BenchError):
         startup_post.figures(table)
 
 
 def test_short_run_fails():
-    with pytest.raises(startup_post.BenchError):
+    with pytest.raises(waveform.BenchError):
         startup_post.figures(make_table(stop=11.5e-6))
 
 
