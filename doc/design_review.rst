@@ -204,10 +204,10 @@ or run that covers it.
        a slow ramp, the trim search reads 1 mV with four decisions and leaves
        the untrimmed search to ``make offsets``, and the dc testbench starts
        from the operating point. Cheaper solver settings moved trim switching
-       points or startup currents and were dropped. A clean-clone CI now takes
-       27.0 minutes and 207 CPU minutes, against 25 and 150, and a trim run
-       42 to 82 s against 30 s, so the budget stays open. The dc runs (at most
-       336 s) and qswitch (at most 42 s) meet theirs.
+       points or startup currents and were dropped. A clean-clone CI took
+       27.0 minutes and 207 CPU minutes at best and 33.9 and 255 in a later
+       run on a slower host, against 25 and 150, and a trim run 42 to 93 s
+       against 30 s, so the budget stays open.
      - CPU time of every bench and the CI wall time, recorded in the README
        with the run that made them.
    * - R18

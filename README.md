@@ -42,7 +42,7 @@ Rin, so full scale tracks the input resistors.
 
 The table below gives every figure of the specification's rows that has a
 bench now, from the `signoff run` of the clean-clone `.ci/run` of 2026-12-20
-at commit 4f2df3e, at the five locked corners (tt; ss_cold and ss_hot at
+at commit 7c4334b, at the five locked corners (tt; ss_cold and ss_hot at
 1.62 V; ff_cold and ff_hot at 1.98 V; -40 C and 125 C). Each is the worst over
 those corners unless a corner is named. The view column says what was
 simulated. Schematic means the SPICE netlist with junction areas and
@@ -51,7 +51,7 @@ extracted for capacitance, with the other blocks as schematic.
 
 | Row | Figure | Limit | Worst (corner) | View | Met |
 |---|---|---|---|---|---|
-| dc_typical | mean code error at +-1/4 of full scale, tt | 1% of FS | 0.22% (tt, +1/4) | extracted | yes |
+| dc_typical | mean code error at +-1/4 of full scale, tt | 1% of FS | 0.00% (tt, both inputs) | extracted | yes |
 | dc_corners | the same at every corner | 2% of FS | 0.67% (ss_cold, +1/4) | extracted | yes |
 | power | supply and reference power, tt, 1.8 V, 40 MHz | 8 mW | 3.06 mW (tt); 3.95 mW at ff_cold | extracted | yes |
 | ota1_ugbw | OTA1 unity-gain frequency in its integrator | 80 MHz min | 86.6 MHz (ss_hot) | extracted | yes |
@@ -89,9 +89,9 @@ read to 1 mV, the midpoint of the last bisection step.
 The dc testbench starts from the operating point with the clock low, so the
 bias is settled and the integrators may rest at a rail. At ss_cold only
 ngspice's transient operating point converges, which signoff notes. In every
-run of this CI the loop leaves the rail within 20 cycles, and the 128-code
+run of this CI the loop leaves the rail within 13 cycles and settles by cycle 20, and the 128-code
 window opens 40 cycles after the first clock edge. A mean code moves in steps
-of 1/448 of full scale, so 0.22% and 0.67% are one and three such steps.
+of 1/448 of full scale, so 0.67% is three such steps.
 
 The drawn first integrator (`signoff run signoff/integrator1.toml` in the same
 CI run) passes DRC in the kit's KLayout deck and Magic's full rules, matches
@@ -179,27 +179,31 @@ it must take), the test controller with its OpenROAD flow, two of the four
 planted faults, and the CI budget below. Every transistor row is met.
 
 CI runs every bench at every corner that its rows name. The clean-clone
-`.ci/run` of 2026-12-20 at commit 4f2df3e, with an empty HOME, passed in 27.0
-minutes of wall time on this machine's 8 cores and used 207 CPU minutes (the
+`.ci/run` of 2026-12-20 at commit 7c4334b, with an empty HOME, passed in 33.9
+minutes of wall time on this machine's 8 cores and used 255 CPU minutes (the
 user and system time of every process that it waited for). The table below
 gives the time of each run in that CI run, taken from its run folder, with
-one run on each core. The trim testbench prints its own CPU time.
+one run on each core. The trim testbench prints its own CPU time. The same
+benches ran 20% to 60% faster in the CI run of commit 4f2df3e half an hour
+earlier, with qswitch and startup unchanged between the two, so the host's
+speed moves these figures by that much.
 
-| Bench | Runs | Time a run | Total |
-|---|---|---|---|
-| trim (the real quantizer, code search and one bisection a comparator) | 96 | 42 to 82 s of CPU | 99.8 min |
-| dc (whole modulator from its operating point, 4.35 us, extracted first integrator) | 10 | 278 to 336 s | 52.0 min |
-| startup (bias, both integrators, quantizer, 22 DAC units, 12.5 us) | 5 | 475 to 520 s | 41.6 min |
-| qswitch (slow ramp, then a clocked run) | 5 | 30 to 42 s | 3.1 min |
-| isolation | 5 | 33 to 37 s | 2.9 min |
-| ota1, ota2, bias | 15 | 1 to 45 s | 4.0 min |
-| dac_unit | 50 | 0.5 to 1.5 s | 0.8 min |
-| integrator1 configuration (DRC, LVS, extraction, ota1 and its fault) | 1 | about 40 s | 1 min |
+| Bench | Runs | Time a run | Total | At 4f2df3e |
+|---|---|---|---|---|
+| trim (the real quantizer, code search and one bisection a comparator) | 96 | 48 to 93 s of CPU | 119.7 min | 99.8 min |
+| dc (whole modulator from its operating point, 4.35 us, extracted first integrator) | 10 | 378 to 443 s | 69.2 min | 52.0 min |
+| startup (bias, both integrators, quantizer, 22 DAC units, 12.5 us) | 5 | 586 to 640 s | 51.3 min | 41.6 min |
+| qswitch (slow ramp, then a clocked run) | 5 | 48 to 70 s | 5.0 min | 3.1 min |
+| isolation | 5 | 51 to 64 s | 4.7 min | 2.9 min |
+| ota1, ota2, bias | 15 | 2 to 48 s | 4.6 min | 4.0 min |
+| dac_unit | 50 | 0.8 to 2.5 s | 1.3 min | 0.8 min |
+| integrator1 configuration (DRC, LVS, extraction, ota1 and its fault) | 1 | about 40 s | 1 min | 1 min |
 
-The dc runs meet their budget of 7 minutes and qswitch its minute. CI misses
-its budget of 150 CPU minutes and 25 minutes on 8 cores, and a trim run takes
-more than its 30 s, so the budget stands in `signoff/pending`. Three attempts
-were made.
+CI misses its budget of 150 CPU minutes and 25 minutes on 8 cores, a trim
+run takes more than its 30 s, and in the later run the slowest dc run (443 s)
+and qswitch run (70 s) are over their 7 minutes and one minute, where the
+earlier run met both (336 s and 42 s). The budget stands in `signoff/pending`
+with its best figure. Three attempts were made.
 
 1. qswitch took its on-resistance from a slow ramp in place of an 81-point DC
    sweep, and the dc window opened 2.5 us earlier with a 2 ns step limit. The
@@ -214,15 +218,16 @@ were made.
    place of five, ngspice finds its operating points by spice3 gmin stepping
    (about 200 iterations in place of 2000), and the untrimmed search moved to
    `make offsets`. The dc testbench starts from the operating point, 170
-   clock cycles in place of 230. This is the run above, 27.0 minutes and
-   207 CPU minutes.
+   clock cycles in place of 230. The CI run of commit 4f2df3e took 27.0
+   minutes and 207 CPU minutes, the best figure, and that of 7c4334b, with
+   the same testbenches, 33.9 minutes and 255 CPU minutes.
 
 A trim run needs 40 clock cycles of the whole quantizer (five for the code
 search, then one settling cycle and four decisions for each comparator), at
 0.8 to 1.8 s of CPU a cycle with eight runs side by side, plus about 7 s to
 read the netlist. Its 30 s budget would need half as many decisions or a
 cheaper decision cycle than this testbench has. On 2 cores the whole CI
-would take about 100 minutes, inside the 120-minute limit of a CI run.
+would take 100 to 130 minutes, against the 120-minute limit of a CI run.
 
 ## 5. Repository
 
