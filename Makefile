@@ -10,7 +10,7 @@ CORNER  ?= tt
 JOBS    ?= 8
 CROSSED := ff_1v62_hot,ss_1v98_cold,ss_low_rc,ff_high_rc,sf,fs
 
-.PHONY: all convert layout unit signoff test crossed mismatch offsets clean
+.PHONY: all convert layout unit signoff test crossed mismatch offsets power clean
 
 all: convert
 
@@ -56,6 +56,10 @@ offsets:
 	$(PYTHON) benches/offsets_summary.py build/sweeps/offsets/spec/offsets \
 	    > build/sweeps/offsets/summary.txt
 	cat build/sweeps/offsets/summary.txt
+
+# supply power of each block at tt, +1/4 of full scale
+power: layout
+	signoff sim sweeps/power.toml power --corner tt --out build/sweeps/power
 
 clean:
 	rm -rf build

@@ -1,0 +1,598 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# blocks.py  block simulations that set the model's parameters
+# ==============================================================================
+
+import json
+import math
+import os
+import re
+import subprocess
+
+import numpy as np
+
+import trim
+import waveform
+
+ROOT = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+CELLS = os.path.join(ROOT, "cells")
+UNITS = 7
+PERIOD_S = 25e-9
+FULL_SCALE_V = 1.0
+INPUT_STEP_V = 0.05            # per side, for Rin
+SWING_DRIVE_V = 0.02           # per side at the virtual grounds, rails both OTAs
+DC_FEEDBACK_OHM = 1e6          # across C1 in the amplifier deck, 2% of Rin's noise power
+DC_FEEDBACK2_OHM = 50e3        # across C2, holds the second output off its rail
+GAIN_HZ = 10.0                 # DC gain read here
+SLOPE_HZ = 1e6                 # gain-bandwidth read here, on the one-pole slope
+NOISE_LOW_HZ = 1e3
+BAND_HZ = 625e3
+QUANTIZER_HZ = 50e6            # Rs pole and switch delay read here
+OFFSET_RESOLUTION_V = 0.002    # three decisions a comparator after the code search
+FATAL_TEXT = ("timestep too small", "singular matrix", "no convergence", "error")
+LEAF_CELLS = ("integrator1", "ota2", "dac2_unit", "eld_unit", "bias", "clock_buffer", "retime_flop",
+              "comparator", "trim_dac", "quantizer_ladder", "quantizer_bias")
+
+
+class BlockError(Exception):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# ngspice in batch
+# ------------------------------------------------------------------------------
+
+def run_ngspice(folder, name, text):
+    deck = os.path.join(folder, f"{name}.cir")
+    log = os.path.join(folder, f"{name}.log")
+    with open(deck, "w") as handle:
+        handle.write(text)
+    try:
+        done = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True)
+    except OSError as error:
+        raise BlockError(f"cannot run ngspice: {error.strerror}")
+    output = done.stdout + done.stderr
+    with open(log, "w") as handle:
+        handle.write(output)
+    if done.returncode != 0:
+        raise BlockError(f"{name}: ngspice exited with status {done.returncode}")
+    for line in output.splitlines():
+        lowered = line.lower()
+        if any(word in lowered for word in FATAL_TEXT) and "warning" not in lowered:
+            raise BlockError(f"{name}: {line.strip()}")
+    return output
+
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+def printed_steps(output, expected):
+    """Values printed after each 'step NAME' line, as {step: {vector: value}}.
+
+    Every step in expected must appear once with every vector it names.
+    """
+    steps = {}
+    current = None
+    for line in output.splitlines():
+        line = line.strip()
+        marker = re.fullmatch(r"step (\w+)", line)
+        if marker:
+            current = marker.group(1)
+            if current in steps:
+                raise BlockError(f"step {current} printed twice")
+            steps[current] = {}
+            continue
+        value = re.fullmatch(rf"(\S+) = ({NUMBER})", line)
+        if value and current is not None:
+            steps[current][value.group(1).lower()] = float(value.group(2))
+    for step, names in expected.items():
+        if step not in steps:
+            raise BlockError(f"no values printed for step {step}")
+        missing = [name for name in names if name.lower() not in steps[step]]
+        if missing:
+            raise BlockError(f"step {step} lacks {', '.join(missing)}")
+        for name in names:
+            if not math.isfinite(steps[step][name.lower()]):
+                raise BlockError(f"step {step}: {name} is not a number")
+    return steps
+
+
+def control(steps, vdd):
+    """A .control block: each step alters sources, solves the operating point and prints.
+
+    An alter to the string "vdd" sets a source to the supply voltage.
+    """
+    lines = [".control", "set num_threads=1", "set numdgt=12"]
+    for name, alters, prints in steps:
+        for source, volts in alters:
+            lines.append(f"alter {source} dc = {vdd if volts == 'vdd' else volts:.9g}")
+        lines += ["op", f"echo step {name}", f"print {' '.join(prints)}"]
+    return lines + [".endc", ".end"]
+
+
+def head(title, header, netlist):
+    return [title, f".include {header}", f".include {netlist}",
+            f".include {os.path.join(CELLS, 'integrator2.spice')}",
+            f".include {os.path.join(CELLS, 'quantizer.spice')}", ""]
+
+
+SUPPLIES = [
+    "vdd    vdd    0 {vdd}",
+    "vrefp  vrefp  0 {vrefp}",
+    "vrefn  vrefn  0 {vrefn}",
+    "vcm    vcm    0 {(vrefp + vrefn) / 2}",
+    "xbias  vrefp vrefn ib1 ib2 ibq vbp vbpc vbn vbnc vbpe vbpce vbne vbnce vdd 0 bias",
+    "",
+]
+QUANTIZER_BIAS = "xqbias ibq qvbp qvbpc vcm vdd 0 quantizer_bias"
+
+
+# ------------------------------------------------------------------------------
+# DAC unit currents, Rin and output swing
+# ------------------------------------------------------------------------------
+# Both virtual grounds of each integrator and the ELD outputs are held at VCM
+# by sources, so each source carries the DAC currents. A unit that turns from
+# D = 0 to D = 1 moves its source current from one side to the other and its
+# sink current the other way, so each side changes by source plus sink.
+
+def dac_deck(header, netlist, vdd):
+    lines = head("DAC unit currents, Rin and OTA swing", header, netlist) + SUPPLIES + [QUANTIZER_BIAS]
+    lines += [f"vd{k} d{k} 0 0" for k in range(UNITS)]
+    lines += [f"vdb{k} db{k} 0 {{vdd}}" for k in range(UNITS)]
+    d = " ".join(f"d{k}" for k in range(UNITS))
+    db = " ".join(f"db{k}" for k in range(UNITS))
+    lines += [
+        "",
+        "vinp   inp   vcm 0",
+        "vinn   inn   vcm 0",
+        f"xint1  inp inn vg1p vg1n out1p out1n vcm ib1 {d} {db} {d} {db} vbp vbpc vbn vbnc vdd 0 integrator1",
+        "vg1p   vg1p  vcm 0",
+        "vg1n   vg1n  vcm 0",
+        "xint2  out1p out1n vg2p vg2n out2p out2n vcm ib2 vdd 0 integrator2",
+        "vg2p   vg2p  vcm 0",
+        "vg2n   vg2n  vcm 0",
+        "xrsp   out2p qp 0 sky130_fd_pr__res_high_po w=1 l=11.2",
+        "xrsn   out2n qn 0 sky130_fd_pr__res_high_po w=1 l=11.2",
+        "cqp    qp 0 0.22p",
+        "cqn    qn 0 0.22p",
+        "vep    ep    vcm 0",
+        "ven    en    vcm 0",
+    ]
+    lines += [f"xd2u{k} d{k} db{k} d{k} db{k} vg2p vg2n vbp vbpc vbn vbnc vdd 0 dac2_unit" for k in range(UNITS)]
+    lines += [f"xeld{k} d{k} db{k} d{k} db{k} ep en vbpe vbpce vbne vbnce vdd 0 eld_unit" for k in range(UNITS)]
+    currents = ["i(vg1p)", "i(vg1n)", "i(vg2p)", "i(vg2n)", "i(vep)", "i(ven)"]
+    outputs = ["v(out1p)", "v(out1n)", "v(out2p)", "v(out2n)", "v(vcm)"]
+    steps = [("base", [], currents)]
+    for k in range(UNITS):
+        before = [(f"vd{k - 1}", 0.0), (f"vdb{k - 1}", "vdd")] if k else []
+        steps.append((f"unit{k}", before + [(f"vd{k}", "vdd"), (f"vdb{k}", 0.0)], currents))
+    last = UNITS - 1
+    steps.append(("input", [(f"vd{last}", 0.0), (f"vdb{last}", "vdd"),
+                            ("vinp", INPUT_STEP_V), ("vinn", -INPUT_STEP_V)], currents))
+    drive = [("vinp", 0.0), ("vinn", 0.0)]
+    steps.append(("swing_up", drive + [("vg1p", SWING_DRIVE_V), ("vg1n", -SWING_DRIVE_V),
+                                       ("vg2p", SWING_DRIVE_V), ("vg2n", -SWING_DRIVE_V)], outputs))
+    steps.append(("swing_down", [("vg1p", -SWING_DRIVE_V), ("vg1n", SWING_DRIVE_V),
+                                 ("vg2p", -SWING_DRIVE_V), ("vg2n", SWING_DRIVE_V)], outputs))
+    return "\n".join(lines + [""] + control(steps, vdd)) + "\n"
+
+
+def dac_figures(steps):
+    """Unit currents of the three DACs, Rin, and each OTA's swing a side."""
+    base = steps["base"]
+
+    def units(positive, negative):
+        values = []
+        for k in range(UNITS):
+            step = steps[f"unit{k}"]
+            moved_p = abs(step[positive] - base[positive])
+            moved_n = abs(step[negative] - base[negative])
+            values.append((moved_p + moved_n) / 4)
+        return values
+
+    moved = (abs(steps["input"]["i(vg1p)"] - base["i(vg1p)"]) +
+             abs(steps["input"]["i(vg1n)"] - base["i(vg1n)"])) / 2
+    if moved <= 0:
+        raise BlockError("the input step moved no current through Rin")
+
+    def swing(first, second):
+        levels = []
+        for step in ("swing_up", "swing_down"):
+            common = steps[step]["v(vcm)"]
+            levels += [abs(steps[step][first] - common), abs(steps[step][second] - common)]
+        return min(levels)
+
+    return {
+        "dac1_unit_a": units("i(vg1p)", "i(vg1n)"),
+        "dac2_unit_a": units("i(vg2p)", "i(vg2n)"),
+        "eld_unit_a": units("i(vep)", "i(ven)"),
+        "rin_ohm": INPUT_STEP_V / moved,
+        "swing1_v": swing("v(out1p)", "v(out1n)"),
+        "swing2_v": swing("v(out2p)", "v(out2n)"),
+    }
+
+
+# ------------------------------------------------------------------------------
+# Passives at the corner
+# ------------------------------------------------------------------------------
+
+def device_line(path, name):
+    """A device's line from a cell file, with its own nodes replaced later."""
+    with open(path) as handle:
+        for line in handle:
+            fields = line.split("$")[0].split(";")[0].split()
+            if fields and fields[0].upper() == name.upper():
+                return fields
+    raise BlockError(f"{os.path.basename(path)} has no device {name}")
+
+
+def _instance(fields, name, nodes):
+    terminals = 3 if "res" in " ".join(fields) else 2
+    model = fields[1 + terminals:]
+    return " ".join([name] + nodes[:terminals] + model)
+
+
+def passives_deck(header):
+    integrator1 = os.path.join(CELLS, "integrator1.spice")
+    integrator2 = os.path.join(CELLS, "integrator2.spice")
+    modulator = os.path.join(CELLS, "modulator.spice")
+    r2 = [device_line(integrator2, "XRP1"), device_line(integrator2, "XRP2")]
+    rs = device_line(modulator, "XRSP")
+    c1 = device_line(integrator1, "XCP")
+    c2 = device_line(integrator2, "XCP")
+    lines = ["resistors and capacitors at the corner", f".include {header}", "",
+             "vcm   cm 0 {(vrefp + vrefn) / 2}",
+             f"vr2   r2a cm {INPUT_STEP_V}",
+             _instance(r2[0], "xr2a", ["r2a", "r2m", "0"]),
+             _instance(r2[1], "xr2b", ["r2m", "cm", "0"]),
+             f"vrs   rsa cm {INPUT_STEP_V}",
+             _instance(rs, "xrs", ["rsa", "cm", "0"]),
+             "vc1   c1a cm dc 0 ac 1",
+             _instance(c1, "xc1", ["c1a", "cm"]),
+             "vc2   c2a cm dc 0 ac 1",
+             _instance(c2, "xc2", ["c2a", "cm"]),
+             ".control", "set num_threads=1", "set numdgt=12",
+             "op", "echo step resistors", "print i(vr2) i(vrs)",
+             "ac lin 1 1meg 1meg", "echo step capacitors", "print imag(i(vc1)) imag(i(vc2))",
+             ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def passive_figures(steps):
+    resistors, capacitors = steps["resistors"], steps["capacitors"]
+    omega = 2 * math.pi * 1e6
+    values = {
+        "r2_ohm": INPUT_STEP_V / abs(resistors["i(vr2)"]),
+        "rs_ohm": INPUT_STEP_V / abs(resistors["i(vrs)"]),
+        "c1_f": abs(capacitors["imag(i(vc1))"]) / omega,
+        "c2_f": abs(capacitors["imag(i(vc2))"]) / omega,
+    }
+    return values
+
+
+# ------------------------------------------------------------------------------
+# Amplifier gain, bandwidth and input noise
+# ------------------------------------------------------------------------------
+# Each integrator gets a resistor across its capacitor for a DC operating
+# point. Four of the DAC1 units are on and the input carries +1/7 of full
+# scale, so the DAC current that the resistor would carry is balanced.
+
+def amplifier_deck(header, netlist):
+    lines = head("OTA gain, bandwidth and input noise in their integrators", header, netlist)
+    lines += SUPPLIES + [QUANTIZER_BIAS]
+    on = " ".join(["one"] * 4 + ["zero"] * 3)
+    off = " ".join(["zero"] * 4 + ["one"] * 3)
+    balance = FULL_SCALE_V / UNITS
+    lines += [
+        "vone   one   0 {vdd}",
+        "vzero  zero  0 0",
+        f"vdiff  inp   inn dc {balance:.9g} ac 1",
+        "rcmp   inp   vcm 1g",
+        "rcmn   inn   vcm 1g",
+        f"xint1  inp inn vg1p vg1n out1p out1n vcm ib1 {on} {off} {on} {off} vbp vbpc vbn vbnc vdd 0 integrator1",
+        f"rf1p   vg1p  out1n {DC_FEEDBACK_OHM:g}",
+        f"rf1n   vg1n  out1p {DC_FEEDBACK_OHM:g}",
+        "xr2lp  out1p l1p 0 sky130_fd_pr__res_high_po w=1 l=60",
+        "xr2ln  out1n l1n 0 sky130_fd_pr__res_high_po w=1 l=60",
+        "vl1p   l1p   vcm 0",
+        "vl1n   l1n   vcm 0",
+        "xint2  vcm vcm vg2p vg2n out2p out2n vcm ib2 vdd 0 integrator2",
+        f"rf2p   vg2p  out2n {DC_FEEDBACK2_OHM:g}",
+        f"rf2n   vg2n  out2p {DC_FEEDBACK2_OHM:g}",
+        "xrsp   out2p qp 0 sky130_fd_pr__res_high_po w=1 l=11.2",
+        "xrsn   out2n qn 0 sky130_fd_pr__res_high_po w=1 l=11.2",
+        "cqp    qp 0 0.22p",
+        "cqn    qn 0 0.22p",
+        "iinj2  vg2n vg2p dc 0 ac 1",
+        "",
+        ".control", "set num_threads=1", "set numdgt=12",
+        "op", "echo step levels", "print v(out1p) v(out1n) v(out2p) v(out2n) v(vcm)",
+        f"ac lin 1 {GAIN_HZ:g} {GAIN_HZ:g}",
+        "echo step gain",
+        "print mag(v(out1p,out1n)) mag(v(vg1p,vg1n)) mag(v(out2p,out2n)) mag(v(vg2p,vg2n))",
+        f"ac lin 1 {SLOPE_HZ:g} {SLOPE_HZ:g}",
+        "echo step slope",
+        "print mag(v(out1p,out1n)) mag(v(vg1p,vg1n)) mag(v(out2p,out2n)) mag(v(vg2p,vg2n))",
+        f"noise v(out1p,out1n) vdiff dec 20 {NOISE_LOW_HZ:g} {BAND_HZ:g}",
+        "echo step noise",
+        "print inoise_total",
+        ".endc", ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def amplifier_figures(steps):
+    def gain(step, out, vg):
+        if steps[step][vg] <= 0:
+            raise BlockError(f"{step}: no signal at the virtual ground")
+        return steps[step][out] / steps[step][vg]
+
+    values = {}
+    for index, (out, vg) in enumerate((("mag(v(out1p,out1n))", "mag(v(vg1p,vg1n))"),
+                                       ("mag(v(out2p,out2n))", "mag(v(vg2p,vg2n))")), start=1):
+        values[f"ota{index}"] = {
+            "dc_gain": gain("gain", out, vg),
+            "ugbw_hz": gain("slope", out, vg) * SLOPE_HZ,
+        }
+    values["noise_v_rthz"] = steps["noise"]["inoise_total"] / math.sqrt(BAND_HZ - NOISE_LOW_HZ)
+    levels = steps["levels"]
+    for name in ("v(out1p)", "v(out1n)", "v(out2p)", "v(out2n)"):
+        if abs(levels[name] - levels["v(vcm)"]) > 0.4:
+            raise BlockError(f"amplifier deck: {name} rests at {levels[name]:.3f} V, near a rail")
+    return values
+
+
+# ------------------------------------------------------------------------------
+# Rs node and series switch
+# ------------------------------------------------------------------------------
+# The clock is held low, so the comparators rest in precharge as between
+# decisions. Seven ELD units load the Rs nodes with their drains.
+
+def quantizer_deck(header, netlist):
+    lines = head("Rs node pole and series switch delay", header, netlist) + SUPPLIES
+    pins = " ".join(["zero", "zero", "zero", "one"] * trim.COMPARATORS)
+    outputs = " ".join(f"cmp{k}" for k in range(trim.COMPARATORS))
+    on = " ".join(["one"] * 4 + ["zero"] * 3)
+    off = " ".join(["zero"] * 4 + ["one"] * 3)
+    lines += [
+        ".option noinit gminsteps=5",
+        "vone   one   0 {vdd}",
+        "vzero  zero  0 0",
+        "vclk   clk   0 0",
+        "xclock clk clki clkib vdd 0 clock_buffer",
+        "vsp    sp    vcm dc 0 ac 0.5",
+        "vsn    vcm   sn  dc 0 ac 0.5",
+        "xrsp   sp    qp 0 sky130_fd_pr__res_high_po w=1 l=11.2",
+        "xrsn   sn    qn 0 sky130_fd_pr__res_high_po w=1 l=11.2",
+        "cwqp   qp    0 20f",
+        "cwqn   qn    0 20f",
+        f"xq     qp qn vrefp vrefn vcmq clki clkib zero zero {pins} ibq {outputs} vdd 0 quantizer",
+    ]
+    lines += [f"xeld{k} {a} {b} {a} {b} qp qn vbpe vbpce vbne vbnce vdd 0 eld_unit"
+              for k, (a, b) in enumerate(zip(on.split(), off.split()))]
+    lines += [
+        "",
+        ".control", "set num_threads=1", "set numdgt=12",
+        f"ac lin 1 {QUANTIZER_HZ:g} {QUANTIZER_HZ:g}",
+        "echo step quantizer",
+        "print real(v(qp,qn)) imag(v(qp,qn)) real(v(xq.sip,xq.sin)) imag(v(xq.sip,xq.sin))",
+        ".endc", ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def quantizer_figures(steps, rs_ohm):
+    """Capacitance at the Rs node and the delay through the series switch."""
+    step = steps["quantizer"]
+    node = complex(step["real(v(qp,qn))"], step["imag(v(qp,qn))"])
+    inner = complex(step["real(v(xq.sip,xq.sin))"], step["imag(v(xq.sip,xq.sin))"])
+    if abs(node) == 0 or abs(inner) == 0:
+        raise BlockError("no signal at the Rs node or behind the switch")
+    omega = 2 * math.pi * QUANTIZER_HZ
+    capacitance = (1 / node).imag / (omega * rs_ohm)
+    delay = -np.angle(inner / node) / omega
+    if capacitance <= 0 or delay < 0:
+        raise BlockError(f"Rs node reads {capacitance:.3g} F and {delay:.3g} s, not a lag")
+    return {"cq_f": capacitance, "input_delay_s": float(delay)}
+
+
+# ------------------------------------------------------------------------------
+# DAC driver delay
+# ------------------------------------------------------------------------------
+# Each switch line carries 25 fF of wire and, as an estimate, 75 fF of the
+# gates of its 21 units. CMP0 changes every other cycle, well before the
+# falling edge that retimes it.
+
+def driver_deck(header, netlist):
+    cmp = " ".join(["cmpt"] + ["zero"] * (UNITS - 1))
+    lines = head("DAC driver delay from the falling clock edge", header, netlist)
+    lines += [
+        f".include {os.path.join(CELLS, 'dac_driver.spice')}",
+        "vdd    vdd   0 {vdd}",
+        "vzero  zero  0 0",
+        "vclk   clks  0 pulse(0 {vdd} 2n 0.2n 0.2n 12.3n 25n)",
+        "rclk   clks  clk 50",
+        "xclock clk clki clkib vdd 0 clock_buffer",
+        "vcmp   cmps  0 pulse(0 {vdd} 5n 0.2n 0.2n 24.8n 50n)",
+        "rcmp   cmps  cmpt 1k",
+        f"xdrv   {cmp} clki clkib zero",
+        "+ " + " ".join(f"d{k}" for k in range(UNITS)),
+        "+ " + " ".join(f"db{k}" for k in range(UNITS)),
+        "+ " + " ".join(f"dp{k}" for k in range(UNITS)),
+        "+ " + " ".join(f"dpb{k}" for k in range(UNITS)) + " vdd 0 dac_driver",
+    ]
+    for prefix in ("d", "db", "dp", "dpb"):
+        lines += [f"c{prefix}{k} {prefix}{k} 0 100f" for k in range(UNITS)]
+    lines += ["", ".control", "set num_threads=1", "save v(clk) v(d0) v(db0) v(dp0) v(dpb0)",
+              "tran 0.02n 110n 0 0.05n", "set wr_singlescale", "set wr_vecnames",
+              "wrdata driver.dat v(clk) v(d0) v(db0) v(dp0) v(dpb0)", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def driver_delay_s(table, vdd):
+    """Worst time from a falling clock edge to a switch line crossing mid-rail."""
+    time = table["time"]
+    lines = [table[name] for name in ("v(d0)", "v(db0)", "v(dp0)", "v(dpb0)")]
+    return decision_delay_s(time, vdd - table["v(clk)"], lines, vdd)
+
+
+# ------------------------------------------------------------------------------
+# Comparator offsets after trim, and decision time
+# ------------------------------------------------------------------------------
+
+def decision_delay_s(time, clock, outputs, vdd):
+    """Worst time from a rising clock edge to an output change after it."""
+    time = np.asarray(time, dtype=float)
+    edges = trim_crossings(time, np.asarray(clock, dtype=float), vdd / 2, +1)
+    if len(edges) == 0:
+        raise BlockError("the clock never rises")
+    worst = None
+    for output in outputs:
+        for change in trim_crossings(time, np.asarray(output, dtype=float), vdd / 2, 0):
+            before = edges[edges < change]
+            if len(before) == 0:
+                continue
+            delay = change - before[-1]
+            worst = delay if worst is None else max(worst, delay)
+    if worst is None:
+        raise BlockError("no comparator output changed after a clock edge")
+    return float(worst)
+
+
+def trim_crossings(time, values, level, direction):
+    above = values > level
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    if direction > 0:
+        index = index[above[index + 1]]
+    v0, v1 = values[index], values[index + 1]
+    t0, t1 = time[index], time[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+class Session(trim.Ngspice):
+    def vector(self, name):
+        info = self.library.ngGet_Vec_Info(name.encode())
+        if not info or info.contents.length < 2 or not info.contents.real:
+            raise BlockError(f"ngspice: no vector {name}")
+        return np.ctypeslib.as_array(info.contents.real, shape=(info.contents.length,)).copy()
+
+
+def trimmed_offsets(folder, header, netlist, vdd, temp):
+    """Codes found as the controller finds them, then offsets at the run's supply and temperature."""
+    text = trim.deck(header, netlist)
+    saved = " ".join(f"v(cmp{k})" for k in range(trim.COMPARATORS))
+    if f".save {saved}" not in text:
+        raise BlockError("the trim deck saves other vectors than expected")
+    text = text.replace(f".save {saved}", f".save v(clk) {saved}")
+    path = os.path.join(folder, "trim.cir")
+    with open(path, "w") as handle:
+        handle.write(text)
+    here = os.getcwd()
+    os.chdir(folder)
+    try:
+        spice = Session(os.path.join(folder, "trim.log"))
+        spice.command(f"source {path}")
+        bench = trim.Bench(spice)
+        centres = trim.thresholds()
+        bench.test(True)
+        bench.half(True)
+        bench.input(0.0)
+
+        def decide_code(codes):
+            bench.codes(codes)
+            return bench.decide()
+
+        found = trim.code_search(decide_code)
+        codes = trim.held_codes(found)
+        bench.move(vdd, temp)
+        bench.test(False)
+        bench.half(False)
+        bench.codes(codes)
+        points = trim.measure(bench, centres, OFFSET_RESOLUTION_V, centres, trim.TRIMMED_SPAN_V)
+        outputs = [spice.vector(f"v(cmp{k})") for k in range(trim.COMPARATORS)]
+        delay = decision_delay_s(spice.vector("time"), spice.vector("v(clk)"), outputs, vdd)
+    finally:
+        os.chdir(here)
+    return {
+        "offset_v": [float(value) for value in points - centres],
+        "trim_codes": [int(code) for code in codes],
+        "flagged": [int(flag) for flag in trim.flagged(found)],
+        "decision_delay_s": delay,
+    }
+
+
+# ------------------------------------------------------------------------------
+# Parameters of one run
+# ------------------------------------------------------------------------------
+
+def environment():
+    names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BlockError(f"missing {', '.join(missing)}")
+    with open(os.environ["SIGNOFF_NETLIST"]) as handle:
+        netlist = handle.read().lower()
+    for cell in LEAF_CELLS:
+        if f".subckt {cell} " not in netlist:
+            raise BlockError(f"netlist has no subcircuit {cell}")
+    return {
+        "folder": os.environ["SIGNOFF_DIR"],
+        "header": os.environ["SIGNOFF_HEADER"],
+        "netlist": os.environ["SIGNOFF_NETLIST"],
+        "vdd": float(os.environ["SIGNOFF_VDD"]),
+        "temp": float(os.environ["SIGNOFF_TEMP"]),
+        "corner": os.environ.get("SIGNOFF_CORNER", ""),
+        "seed": int(os.environ.get("SIGNOFF_SEED") or 0),
+    }
+
+
+def parameters(run, with_trim=True):
+    """The model's parameters from this run's block simulations."""
+    folder, header, netlist = run["folder"], run["header"], run["netlist"]
+    dacs = dac_figures(printed_steps(
+        run_ngspice(folder, "dacs", dac_deck(header, netlist, run["vdd"])),
+        {"base": [], "input": [], "swing_up": [], "swing_down": [],
+         **{f"unit{k}": [] for k in range(UNITS)}}))
+    passives = passive_figures(printed_steps(
+        run_ngspice(folder, "passives", passives_deck(header)),
+        {"resistors": ["i(vr2)", "i(vrs)"], "capacitors": ["imag(i(vc1))", "imag(i(vc2))"]}))
+    amplifiers = amplifier_figures(printed_steps(
+        run_ngspice(folder, "amplifiers", amplifier_deck(header, netlist)),
+        {"levels": [], "gain": [], "slope": [], "noise": ["inoise_total"]}))
+    node = quantizer_figures(printed_steps(
+        run_ngspice(folder, "quantizer", quantizer_deck(header, netlist)), {"quantizer": []}),
+        passives["rs_ohm"])
+    run_ngspice(folder, "driver", driver_deck(header, netlist))
+    try:
+        driver = driver_delay_s(waveform.load(folder, "driver.dat"), run["vdd"])
+    except waveform.BenchError as error:
+        raise BlockError(f"driver: {error}")
+    params = {
+        "corner": run["corner"],
+        "seed": run["seed"],
+        "period_s": PERIOD_S,
+        "full_scale_v": FULL_SCALE_V,
+        "rin_ohm": dacs["rin_ohm"],
+        "c1_f": passives["c1_f"],
+        "r2_ohm": passives["r2_ohm"],
+        "c2_f": passives["c2_f"],
+        "rs_ohm": passives["rs_ohm"],
+        "cq_f": node["cq_f"],
+        "dac1_unit_a": dacs["dac1_unit_a"],
+        "dac2_unit_a": dacs["dac2_unit_a"],
+        "eld_unit_a": dacs["eld_unit_a"],
+        "ota1": dict(amplifiers["ota1"], swing_v=dacs["swing1_v"]),
+        "ota2": dict(amplifiers["ota2"], swing_v=dacs["swing2_v"]),
+        "input_delay_s": node["input_delay_s"],
+        "dac_delay_s": driver,
+        "noise_v_rthz": amplifiers["noise_v_rthz"],
+    }
+    if with_trim:
+        params.update(trimmed_offsets(folder, header, netlist, run["vdd"], run["temp"]))
+    return params
+
+
+def write_parameters(params, path):
+    with open(path, "w") as handle:
+        json.dump(params, handle, indent=2)
+        handle.write("\n")

@@ -1,0 +1,212 @@
+# ==============================================================================
+# test_blocks.py  model parameters from block simulations
+# ==============================================================================
+
+import math
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+
+import blocks  # noqa: E402
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+
+
+# ------------------------------------------------------------------------------
+# Printed values
+# ------------------------------------------------------------------------------
+
+def test_printed_steps_reads_values_in_order():
+    text = "junk\nstep base\ni(vg1p) = -2.5e-05\ni(vg1n) = 1.0e-05\nstep unit0\ni(vg1p) = 3e-6\n"
+    steps = blocks.printed_steps(text, {"base": ["i(vg1p)", "i(vg1n)"], "unit0": ["i(vg1p)"]})
+    assert steps["base"]["i(vg1p)"] == -2.5e-05
+    assert steps["base"]["i(vg1n)"] == 1.0e-05
+    assert steps["unit0"]["i(vg1p)"] == 3e-6
+
+
+def test_printed_steps_fails_on_a_missing_step_or_vector():
+    text = "step base\ni(vg1p) = 1\n"
+    with pytest.raises(blocks.BlockError):
+        blocks.printed_steps(text, {"unit0": []})
+    with pytest.raises(blocks.BlockError):
+        blocks.printed_steps(text, {"base": ["i(vg1n)"]})
+
+
+def test_printed_steps_fails_on_a_garbled_or_repeated_step():
+    with pytest.raises(blocks.BlockError):
+        blocks.printed_steps("step base\ni(vg1p) = nan\n", {"base": ["i(vg1p)"]})
+    with pytest.raises(blocks.BlockError):
+        blocks.printed_steps("step base\ni(vg1p) = 1x\n", {"base": ["i(vg1p)"]})
+    with pytest.raises(blocks.BlockError):
+        blocks.printed_steps("step base\nstep base\n", {"base": []})
+
+
+# ------------------------------------------------------------------------------
+# DAC currents
+# ------------------------------------------------------------------------------
+
+def dac_steps(sources, sinks, rin=20e3, swing=(0.8, 0.7, 0.75, 0.85)):
+    """Source currents as the held virtual grounds carry them, for units turning on one by one."""
+    def sides(codes):
+        positive = sum(-sink if d else source for d, source, sink in zip(codes, sources, sinks))
+        negative = sum(source if d else -sink for d, source, sink in zip(codes, sources, sinks))
+        return positive, negative
+
+    steps = {}
+
+    def record(name, codes, extra=0.0):
+        positive, negative = sides(codes)
+        # a source delivering current into a node reads negative in ngspice
+        values = {}
+        for pair in (("i(vg1p)", "i(vg1n)"), ("i(vg2p)", "i(vg2n)"), ("i(vep)", "i(ven)")):
+            values[pair[0]] = -positive + extra
+            values[pair[1]] = -negative - extra
+        steps[name] = values
+
+    record("base", [0] * 7)
+    for k in range(7):
+        record(f"unit{k}", [1 if j == k else 0 for j in range(7)])
+    record("input", [0] * 7, extra=blocks.INPUT_STEP_V / rin)
+    up, down = swing[:2], swing[2:]
+    steps["swing_up"] = {"v(vcm)": 0.9, "v(out1p)": 0.9 + up[0], "v(out1n)": 0.9 - up[1],
+                         "v(out2p)": 0.9 + up[0], "v(out2n)": 0.9 - up[1]}
+    steps["swing_down"] = {"v(vcm)": 0.9, "v(out1p)": 0.9 - down[0], "v(out1n)": 0.9 + down[1],
+                           "v(out2p)": 0.9 - down[0], "v(out2n)": 0.9 + down[1]}
+    return steps
+
+
+def test_dac_units_are_the_mean_of_source_and_sink():
+    sources = [3.50e-6, 3.52e-6, 3.40e-6, 3.60e-6, 3.51e-6, 3.49e-6, 3.55e-6]
+    sinks = [3.54e-6, 3.48e-6, 3.50e-6, 3.56e-6, 3.51e-6, 3.53e-6, 3.47e-6]
+    figures = blocks.dac_figures(dac_steps(sources, sinks))
+    expected = [(a + b) / 2 for a, b in zip(sources, sinks)]
+    assert np.allclose(figures["dac1_unit_a"], expected, rtol=1e-9)
+    assert np.allclose(figures["eld_unit_a"], expected, rtol=1e-9)
+
+
+def test_rin_from_the_input_step():
+    figures = blocks.dac_figures(dac_steps([3.5e-6] * 7, [3.5e-6] * 7, rin=21e3))
+    assert figures["rin_ohm"] == pytest.approx(21e3, rel=1e-9)
+
+
+def test_swing_is_the_smallest_excursion_in_either_order():
+    first = blocks.dac_figures(dac_steps([3.5e-6] * 7, [3.5e-6] * 7, swing=(0.8, 0.6, 0.75, 0.85)))
+    second = blocks.dac_figures(dac_steps([3.5e-6] * 7, [3.5e-6] * 7, swing=(0.85, 0.75, 0.6, 0.8)))
+    assert first["swing1_v"] == pytest.approx(0.6)
+    assert second["swing2_v"] == pytest.approx(0.6)
+
+
+def test_rin_fails_when_the_input_moves_no_current():
+    steps = dac_steps([3.5e-6] * 7, [3.5e-6] * 7)
+    steps["input"] = dict(steps["base"])
+    with pytest.raises(blocks.BlockError):
+        blocks.dac_figures(steps)
+
+
+# ------------------------------------------------------------------------------
+# Passives, amplifiers and the Rs node
+# ------------------------------------------------------------------------------
+
+def test_passives_from_current():
+    omega = 2 * math.pi * 1e6
+    steps = {"resistors": {"i(vr2)": -blocks.INPUT_STEP_V / 20e3, "i(vrs)": -blocks.INPUT_STEP_V / 4e3},
+             "capacitors": {"imag(i(vc1))": -omega * 4.2e-12, "imag(i(vc2))": -omega * 1.55e-12}}
+    figures = blocks.passive_figures(steps)
+    assert figures["r2_ohm"] == pytest.approx(20e3)
+    assert figures["rs_ohm"] == pytest.approx(4e3)
+    assert figures["c1_f"] == pytest.approx(4.2e-12)
+    assert figures["c2_f"] == pytest.approx(1.55e-12)
+
+
+def amplifier_steps(gain1=2000.0, gbw1=1.2e8, noise=3e-8, out1p=0.95):
+    slope = blocks.SLOPE_HZ
+    return {
+        "levels": {"v(out1p)": out1p, "v(out1n)": 0.85, "v(out2p)": 0.91, "v(out2n)": 0.89, "v(vcm)": 0.9},
+        "gain": {"mag(v(out1p,out1n))": gain1 * 1e-3, "mag(v(vg1p,vg1n))": 1e-3,
+                 "mag(v(out2p,out2n))": 500.0, "mag(v(vg2p,vg2n))": 1.0},
+        "slope": {"mag(v(out1p,out1n))": gbw1 / slope * 1e-3, "mag(v(vg1p,vg1n))": 1e-3,
+                  "mag(v(out2p,out2n))": 80.0, "mag(v(vg2p,vg2n))": 1.0},
+        "noise": {"inoise_total": noise * math.sqrt(blocks.BAND_HZ - blocks.NOISE_LOW_HZ)},
+    }
+
+
+def test_amplifier_gain_bandwidth_and_noise():
+    figures = blocks.amplifier_figures(amplifier_steps())
+    assert figures["ota1"]["dc_gain"] == pytest.approx(2000.0)
+    assert figures["ota1"]["ugbw_hz"] == pytest.approx(1.2e8)
+    assert figures["ota2"]["dc_gain"] == pytest.approx(500.0)
+    assert figures["ota2"]["ugbw_hz"] == pytest.approx(80.0 * blocks.SLOPE_HZ)
+    assert figures["noise_v_rthz"] == pytest.approx(3e-8)
+
+
+def test_amplifier_deck_fails_near_a_rail():
+    with pytest.raises(blocks.BlockError):
+        blocks.amplifier_figures(amplifier_steps(out1p=1.5))
+
+
+def node_steps(capacitance, delay, rs=4e3):
+    omega = 2 * math.pi * blocks.QUANTIZER_HZ
+    node = 1 / (1 + 1j * omega * rs * capacitance)
+    inner = node * np.exp(-1j * omega * delay)
+    return {"quantizer": {"real(v(qp,qn))": node.real, "imag(v(qp,qn))": node.imag,
+                          "real(v(xq.sip,xq.sin))": inner.real, "imag(v(xq.sip,xq.sin))": inner.imag}}
+
+
+def test_rs_node_capacitance_and_switch_delay():
+    figures = blocks.quantizer_figures(node_steps(0.5e-12, 0.1e-9), 4e3)
+    assert figures["cq_f"] == pytest.approx(0.5e-12, rel=1e-6)
+    assert figures["input_delay_s"] == pytest.approx(0.1e-9, rel=1e-6)
+
+
+def test_a_lead_behind_the_switch_fails():
+    with pytest.raises(blocks.BlockError):
+        blocks.quantizer_figures(node_steps(0.5e-12, -0.1e-9), 4e3)
+
+
+# ------------------------------------------------------------------------------
+# Decision and driver delay
+# ------------------------------------------------------------------------------
+
+def clocked(delays, period=25e-9, vdd=1.8, step=0.01e-9):
+    """A clock rising at 2 ns and every period, and outputs that toggle after it by the given delays."""
+    time = np.arange(0, period * (len(delays[0]) + 1), step)
+    clock = np.where(((time - 2e-9) % period) < period / 2, vdd, 0.0)
+    clock[time < 2e-9] = 0.0
+    outputs = []
+    for row in delays:
+        level = np.zeros_like(time)
+        state = 0.0
+        for cycle, delay in enumerate(row):
+            state = vdd - state
+            level[time >= 2e-9 + cycle * period + delay] = state
+        outputs.append(level)
+    return time, clock, outputs
+
+
+def test_decision_delay_is_the_worst_in_either_order():
+    time, clock, outputs = clocked([[1.0e-9, 1.3e-9, 1.1e-9], [0.8e-9, 0.9e-9, 0.7e-9]])
+    assert blocks.decision_delay_s(time, clock, outputs, 1.8) == pytest.approx(1.3e-9, abs=0.02e-9)
+    time, clock, outputs = clocked([[0.8e-9, 0.9e-9, 0.7e-9], [1.0e-9, 1.3e-9, 1.1e-9]])
+    assert blocks.decision_delay_s(time, clock, outputs, 1.8) == pytest.approx(1.3e-9, abs=0.02e-9)
+
+
+def test_decision_delay_fails_without_a_change():
+    time, clock, _ = clocked([[1e-9, 1e-9]])
+    with pytest.raises(blocks.BlockError):
+        blocks.decision_delay_s(time, clock, [np.zeros_like(time)], 1.8)
+    with pytest.raises(blocks.BlockError):
+        blocks.decision_delay_s(time, np.zeros_like(time), [clock], 1.8)
+
+
+def test_driver_delay_counts_from_the_falling_edge():
+    period = 25e-9
+    time, clock, _ = clocked([[1e-9, 1e-9, 1e-9]], period)
+    falling = 2e-9 + period / 2
+    line = np.where(time >= falling + 1.5e-9, 1.8, 0.0)
+    table = {"time": time, "v(clk)": clock, "v(d0)": line, "v(db0)": 1.8 - line,
+             "v(dp0)": line, "v(dpb0)": 1.8 - line}
+    assert blocks.driver_delay_s(table, 1.8) == pytest.approx(1.5e-9, abs=0.02e-9)
