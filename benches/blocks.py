@@ -8,6 +8,7 @@ import math
 import os
 import re
 import subprocess
+import sys
 
 import numpy as np
 
@@ -97,19 +98,6 @@ def printed_steps(output, expected):
     return steps
 
 
-def control(steps, vdd):
-    """A .control block: each step alters sources, solves the operating point and prints.
-
-    An alter to the string "vdd" sets a source to the supply voltage.
-    """
-    lines = [".control", "set num_threads=1", "set numdgt=12"]
-    for name, alters, prints in steps:
-        for source, volts in alters:
-            lines.append(f"alter {source} dc = {vdd if volts == 'vdd' else volts:.9g}")
-        lines += ["op", f"echo step {name}", f"print {' '.join(prints)}"]
-    return lines + [".endc", ".end"]
-
-
 def head(title, header, netlist):
     return [title, f".include {header}", f".include {netlist}",
             f".include {os.path.join(CELLS, 'integrator2.spice')}",
@@ -135,22 +123,45 @@ QUANTIZER_BIAS = "xqbias ibq qvbp qvbpc vcm vdd 0 quantizer_bias"
 # D = 0 to D = 1 moves its source current from one side to the other and its
 # sink current the other way, so each side changes by source plus sink.
 
-def dac_deck(header, netlist, vdd):
+DAC_STEPS = ["base"] + [f"unit{k}" for k in range(UNITS)] + ["input", "swing_up", "swing_down"]
+DAC_VECTORS = ["i(vg1p)", "i(vg1n)", "i(vg2p)", "i(vg2n)", "i(vep)", "i(ven)",
+               "v(out1p)", "v(out1n)", "v(out2p)", "v(out2n)", "v(vcm)"]
+
+
+def dac_deck(header, netlist):
+    """One DC sweep of a step selector: each point sets the switch lines, input and virtual grounds.
+
+    Point 0 has every unit at D = 0, point k + 1 turns unit k alone to D = 1,
+    the next steps the input for Rin, and the last two rail both OTAs each way.
+    """
     lines = head("DAC unit currents, Rin and OTA swing", header, netlist) + SUPPLIES + [QUANTIZER_BIAS]
-    lines += [f"vd{k} d{k} 0 0" for k in range(UNITS)]
-    lines += [f"vdb{k} db{k} 0 {{vdd}}" for k in range(UNITS)]
+    lines.append("vsel   sel   0 0")
+
+    def at(point):
+        return f"(abs(v(sel) - {point}) < 0.5)"
+
+    for k in range(UNITS):
+        lines.append(f"bd{k}  d{k}  0 v = {at(k + 1)} ? {{vdd}} : 0")
+        lines.append(f"bdb{k} db{k} 0 v = {at(k + 1)} ? 0 : {{vdd}}")
+    step = DAC_STEPS.index("input")
+    up, down = DAC_STEPS.index("swing_up"), DAC_STEPS.index("swing_down")
+    drive = f"({at(up)} ? {SWING_DRIVE_V} : 0) - ({at(down)} ? {SWING_DRIVE_V} : 0)"
     d = " ".join(f"d{k}" for k in range(UNITS))
     db = " ".join(f"db{k}" for k in range(UNITS))
     lines += [
         "",
-        "vinp   inp   vcm 0",
-        "vinn   inn   vcm 0",
+        f"binp   inp   vcm v = {at(step)} ? {INPUT_STEP_V} : 0",
+        f"binn   inn   vcm v = {at(step)} ? {-INPUT_STEP_V} : 0",
         f"xint1  inp inn vg1p vg1n out1p out1n vcm ib1 {d} {db} {d} {db} vbp vbpc vbn vbnc vdd 0 integrator1",
-        "vg1p   vg1p  vcm 0",
-        "vg1n   vg1n  vcm 0",
+        "vg1p   vg1p  g1p 0",
+        "vg1n   vg1n  g1n 0",
+        f"bg1p   g1p   vcm v = {drive}",
+        f"bg1n   g1n   vcm v = -({drive})",
         "xint2  out1p out1n vg2p vg2n out2p out2n vcm ib2 vdd 0 integrator2",
-        "vg2p   vg2p  vcm 0",
-        "vg2n   vg2n  vcm 0",
+        "vg2p   vg2p  g2p 0",
+        "vg2n   vg2n  g2n 0",
+        f"bg2p   g2p   vcm v = {drive}",
+        f"bg2n   g2n   vcm v = -({drive})",
         "xrsp   out2p qp 0 sky130_fd_pr__res_high_po w=1 l=11.2",
         "xrsn   out2n qn 0 sky130_fd_pr__res_high_po w=1 l=11.2",
         "cqp    qp 0 0.22p",
@@ -160,21 +171,19 @@ def dac_deck(header, netlist, vdd):
     ]
     lines += [f"xd2u{k} d{k} db{k} d{k} db{k} vg2p vg2n vbp vbpc vbn vbnc vdd 0 dac2_unit" for k in range(UNITS)]
     lines += [f"xeld{k} d{k} db{k} d{k} db{k} ep en vbpe vbpce vbne vbnce vdd 0 eld_unit" for k in range(UNITS)]
-    currents = ["i(vg1p)", "i(vg1n)", "i(vg2p)", "i(vg2n)", "i(vep)", "i(ven)"]
-    outputs = ["v(out1p)", "v(out1n)", "v(out2p)", "v(out2n)", "v(vcm)"]
-    steps = [("base", [], currents)]
-    for k in range(UNITS):
-        before = [(f"vd{k - 1}", 0.0), (f"vdb{k - 1}", "vdd")] if k else []
-        steps.append((f"unit{k}", before + [(f"vd{k}", "vdd"), (f"vdb{k}", 0.0)], currents))
-    last = UNITS - 1
-    steps.append(("input", [(f"vd{last}", 0.0), (f"vdb{last}", "vdd"),
-                            ("vinp", INPUT_STEP_V), ("vinn", -INPUT_STEP_V)], currents))
-    drive = [("vinp", 0.0), ("vinn", 0.0)]
-    steps.append(("swing_up", drive + [("vg1p", SWING_DRIVE_V), ("vg1n", -SWING_DRIVE_V),
-                                       ("vg2p", SWING_DRIVE_V), ("vg2n", -SWING_DRIVE_V)], outputs))
-    steps.append(("swing_down", [("vg1p", -SWING_DRIVE_V), ("vg1n", SWING_DRIVE_V),
-                                 ("vg2p", -SWING_DRIVE_V), ("vg2n", SWING_DRIVE_V)], outputs))
-    return "\n".join(lines + [""] + control(steps, vdd)) + "\n"
+    lines += ["", ".control", "set num_threads=1", "option numdgt=12",
+              f"dc vsel 0 {len(DAC_STEPS) - 1} 1", "set wr_singlescale", "set wr_vecnames",
+              f"wrdata dacs.dat {' '.join(DAC_VECTORS)}", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def dac_steps(table):
+    """The sweep's rows as {step: {vector: value}}, checking that every point is there."""
+    sweep = waveform.column(table, "v-sweep")
+    if len(sweep) != len(DAC_STEPS) or not np.allclose(sweep, np.arange(len(DAC_STEPS))):
+        raise BlockError(f"the DAC sweep has points {sweep}, not 0 to {len(DAC_STEPS) - 1}")
+    return {name: {vector: float(waveform.column(table, vector)[index]) for vector in DAC_VECTORS}
+            for index, name in enumerate(DAC_STEPS)}
 
 
 def dac_figures(steps):
@@ -549,10 +558,11 @@ def environment():
 def parameters(run, with_trim=True):
     """The model's parameters from this run's block simulations."""
     folder, header, netlist = run["folder"], run["header"], run["netlist"]
-    dacs = dac_figures(printed_steps(
-        run_ngspice(folder, "dacs", dac_deck(header, netlist, run["vdd"])),
-        {"base": [], "input": [], "swing_up": [], "swing_down": [],
-         **{f"unit{k}": [] for k in range(UNITS)}}))
+    run_ngspice(folder, "dacs", dac_deck(header, netlist))
+    try:
+        dacs = dac_figures(dac_steps(waveform.load(folder, "dacs.dat", scale="v-sweep")))
+    except waveform.BenchError as error:
+        raise BlockError(f"dacs: {error}")
     passives = passive_figures(printed_steps(
         run_ngspice(folder, "passives", passives_deck(header)),
         {"resistors": ["i(vr2)", "i(vrs)"], "capacitors": ["imag(i(vc1))", "imag(i(vc2))"]}))
@@ -588,7 +598,11 @@ def parameters(run, with_trim=True):
         "noise_v_rthz": amplifiers["noise_v_rthz"],
     }
     if with_trim:
-        params.update(trimmed_offsets(folder, header, netlist, run["vdd"], run["temp"]))
+        trimmed = trimmed_offsets(folder, header, netlist, run["vdd"], run["temp"])
+        flagged = trimmed.pop("flagged")
+        if any(flagged):
+            print(f"comparators flagged by the code search: {flagged}", file=sys.stderr)
+        params.update(trimmed)
     return params
 
 

@@ -9,6 +9,7 @@ import time
 
 import blocks
 import model_run
+import waveform
 
 
 def main():
@@ -33,6 +34,6 @@ def children_cpu():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (blocks.BlockError, RuntimeError, ValueError, OSError, KeyError) as error:
+    except (blocks.BlockError, waveform.BenchError, RuntimeError, ValueError, OSError, KeyError) as error:
         print(f"model: {error}", file=sys.stderr)
         sys.exit(1)

@@ -4,13 +4,11 @@
 
 import os
 import sys
-import types
 
 import numpy as np
 import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
-sys.modules.setdefault("model_run", types.ModuleType("model_run"))
 
 import agree  # noqa: E402
 

@@ -210,3 +210,21 @@ def test_driver_delay_counts_from_the_falling_edge():
     table = {"time": time, "v(clk)": clock, "v(d0)": line, "v(db0)": 1.8 - line,
              "v(dp0)": line, "v(dpb0)": 1.8 - line}
     assert blocks.driver_delay_s(table, 1.8) == pytest.approx(1.5e-9, abs=0.02e-9)
+
+
+def test_dac_sweep_rows_become_steps():
+    table = {"v-sweep": np.arange(len(blocks.DAC_STEPS), dtype=float)}
+    for index, vector in enumerate(blocks.DAC_VECTORS):
+        table[vector] = np.arange(len(blocks.DAC_STEPS)) + 100.0 * index
+    steps = blocks.dac_steps(table)
+    assert steps["base"]["i(vg1p)"] == 0.0
+    assert steps["unit3"]["i(vg1n)"] == 104.0
+    assert steps["swing_down"]["v(vcm)"] == 100.0 * blocks.DAC_VECTORS.index("v(vcm)") + len(blocks.DAC_STEPS) - 1
+
+
+def test_dac_sweep_with_a_missing_point_fails():
+    table = {"v-sweep": np.arange(len(blocks.DAC_STEPS) - 1, dtype=float)}
+    for vector in blocks.DAC_VECTORS:
+        table[vector] = np.zeros(len(blocks.DAC_STEPS) - 1)
+    with pytest.raises(blocks.BlockError):
+        blocks.dac_steps(table)
