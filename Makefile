@@ -10,7 +10,7 @@ CORNER  ?= tt
 JOBS    ?= 8
 CROSSED := ff_1v62_hot,ss_1v98_cold,ss_low_rc,ff_high_rc,sf,fs
 
-.PHONY: all convert layout unit signoff test crossed mismatch offsets power clean
+.PHONY: all convert layout unit signoff test crossed mismatch offsets power model clean
 
 all: convert
 
@@ -56,6 +56,16 @@ offsets:
 	$(PYTHON) benches/offsets_summary.py build/sweeps/offsets/spec/offsets \
 	    > build/sweeps/offsets/summary.txt
 	cat build/sweeps/offsets/summary.txt
+
+# loop model at tt without mismatch, its parameters from the block simulations:
+# SNDR against RC and amplitude, recovery after TEST and after overload
+MODEL_RUN := build/sweeps/model_params/spec/model/tt
+model: layout
+	signoff sim signoff/modulator.toml model --corner tt --samples 0 --out build/sweeps/model_params
+	mkdir -p build/sweeps/model
+	$(PYTHON) benches/model_sweeps.py $(MODEL_RUN)/params.json build/sweeps/model \
+	    > build/sweeps/model/figures.txt
+	cat build/sweeps/model/figures.txt
 
 # supply power of each block at tt, +1/4 of full scale
 power: layout

@@ -171,6 +171,9 @@ def main():
     usage = os.times()
     print(f"whole run {time.process_time() - start + usage.children_user + usage.children_system:.1f} s"
           " of CPU", file=sys.stderr)
+    for side, ours, theirs in zip(("low", "high"), measured, modelled):
+        print(f"transistor_mean_{side} = {ours:.6f}")
+        print(f"model_mean_{side} = {theirs:.6f}")
     print(f"dc_error_pct = {error_pct(measured, modelled):.4f}")
     return 0
 

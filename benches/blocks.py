@@ -29,7 +29,7 @@ SLOPE_HZ = 1e6                 # gain-bandwidth read here, on the one-pole slope
 NOISE_LOW_HZ = 1e3
 BAND_HZ = 625e3
 QUANTIZER_HZ = 50e6            # Rs pole and switch delay read here
-OFFSET_RESOLUTION_V = 0.002    # three decisions a comparator after the code search
+OFFSET_RESOLUTION_V = 0.004    # two decisions a comparator, against 125 mV between thresholds
 FATAL_TEXT = ("timestep too small", "singular matrix", "no convergence", "error")
 LEAF_CELLS = ("integrator1", "ota2", "dac2_unit", "eld_unit", "bias", "clock_buffer", "retime_flop",
               "comparator", "trim_dac", "quantizer_ladder", "quantizer_bias")
@@ -284,7 +284,10 @@ def passive_figures(steps):
 # ------------------------------------------------------------------------------
 # Each integrator gets a resistor across its capacitor for a DC operating
 # point. Four of the DAC1 units are on and the input carries +1/7 of full
-# scale, so the DAC current that the resistor would carry is balanced.
+# scale, so the DAC current that the resistor would carry is balanced. Both
+# inputs are driven from VCM, and the AC and noise input is the positive one
+# alone, which is the whole differential input. A floating input source held
+# by 1 GOhm lost its common mode to junction leakage at 125 C.
 
 def amplifier_deck(header, netlist):
     lines = head("OTA gain, bandwidth and input noise in their integrators", header, netlist)
@@ -295,9 +298,8 @@ def amplifier_deck(header, netlist):
     lines += [
         "vone   one   0 {vdd}",
         "vzero  zero  0 0",
-        f"vdiff  inp   inn dc {balance:.9g} ac 1",
-        "rcmp   inp   vcm 1g",
-        "rcmn   inn   vcm 1g",
+        f"vinp   inp   vcm dc {balance / 2:.9g} ac 1",
+        f"vinn   inn   vcm dc {-balance / 2:.9g}",
         f"xint1  inp inn vg1p vg1n out1p out1n vcm ib1 {on} {off} {on} {off} vbp vbpc vbn vbnc vdd 0 integrator1",
         f"rf1p   vg1p  out1n {DC_FEEDBACK_OHM:g}",
         f"rf1n   vg1n  out1p {DC_FEEDBACK_OHM:g}",
@@ -322,7 +324,7 @@ def amplifier_deck(header, netlist):
         f"ac lin 1 {SLOPE_HZ:g} {SLOPE_HZ:g}",
         "echo step slope",
         "print mag(v(out1p,out1n)) mag(v(vg1p,vg1n)) mag(v(out2p,out2n)) mag(v(vg2p,vg2n))",
-        f"noise v(out1p,out1n) vdiff dec 20 {NOISE_LOW_HZ:g} {BAND_HZ:g}",
+        f"noise v(out1p,out1n) vinp dec 20 {NOISE_LOW_HZ:g} {BAND_HZ:g}",
         "echo step noise",
         "print inoise_total",
         ".endc", ".end",
@@ -409,8 +411,8 @@ def quantizer_figures(steps, rs_ohm):
 # DAC driver delay
 # ------------------------------------------------------------------------------
 # Each switch line carries 25 fF of wire and, as an estimate, 75 fF of the
-# gates of its 21 units. CMP0 changes every other cycle, well before the
-# falling edge that retimes it.
+# gates of its 21 units. CMP0 rises at 5 ns and falls at 30 ns, well before
+# the falling edges at 14.5 ns and 39.5 ns that retime it.
 
 def driver_deck(header, netlist):
     cmp = " ".join(["cmpt"] + ["zero"] * (UNITS - 1))
@@ -433,7 +435,7 @@ def driver_deck(header, netlist):
     for prefix in ("d", "db", "dp", "dpb"):
         lines += [f"c{prefix}{k} {prefix}{k} 0 100f" for k in range(UNITS)]
     lines += ["", ".control", "set num_threads=1", "save v(clk) v(d0) v(db0) v(dp0) v(dpb0)",
-              "tran 0.02n 110n 0 0.05n", "set wr_singlescale", "set wr_vecnames",
+              "tran 0.05n 60n 0 0.1n", "set wr_singlescale", "set wr_vecnames",
               "wrdata driver.dat v(clk) v(d0) v(db0) v(dp0) v(dpb0)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
