@@ -21,7 +21,7 @@ def main():
     figures = model_run.figures(params, os.path.join(run["folder"], "model"))
     print(f"block simulations {blocks_cpu:.1f} s of CPU", file=sys.stderr)
     print(f"whole run {time.process_time() + children_cpu() - start:.1f} s of CPU", file=sys.stderr)
-    for name in ("sndr_peak_db", "dr_db"):
+    for name in ("sndr_peak_db", "dr_db", "peak_dbfs", "swing1_v", "swing2_v"):
         print(f"{name} = {figures[name]:.3f}")
     return 0
 

@@ -11,6 +11,8 @@ import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
+import numpy as np
+
 import spectrum
 from waveform import BenchError, publish
 
@@ -20,7 +22,7 @@ MODEL_FILES = ("quantizer.sv", "integrator.sv", "rs_node.sv", "series_switch.sv"
 TOP = "modulator_tb"
 IMAGE = "modulator.vvp"
 UNITS = 7
-WORKERS = 2                    # simulations at once
+WORKERS = 1                    # simulations at once, one core a run as every bench
 SETTLE_CYCLES = 256            # run ahead of the analysed record
 RECORD_CYCLES = 8192
 SIGNAL_BIN = 23                # 112 kHz at 8192 cycles, third harmonic in band
@@ -211,8 +213,12 @@ def signal_hz(params, cycles):
     return SIGNAL_BIN * sample_rate_hz(params) / cycles
 
 
-def sine_records(params, folder, amplitudes_dbfs, cycles=RECORD_CYCLES):
-    """Output codes of the last cycles cycles for a coherent sine at each amplitude."""
+def sine_records(params, folder, amplitudes_dbfs, cycles=RECORD_CYCLES, swings=None):
+    """Output codes of the last cycles cycles for a coherent sine at each amplitude.
+
+    When swings is a dict, it receives each amplitude's largest excursion of
+    one side of each integrator from VCM, read at the clock edges.
+    """
     params = check_params(params)
     compile_model(folder)
     total = SETTLE_CYCLES + cycles
@@ -221,6 +227,9 @@ def sine_records(params, folder, amplitudes_dbfs, cycles=RECORD_CYCLES):
         def job():
             stimulus = stimulus_text(total, sine_dbfs=amplitude, frequency_hz=signal_hz(params, cycles))
             table = simulate(params, folder, f"sine_{index}", stimulus, total)
+            if swings is not None:
+                swings[float(amplitude)] = tuple(swing_a_side(table[name][-cycles:])
+                                                 for name in ("out1_v", "out2_v"))
             return float(amplitude), spectrum.code_values(table["ones"][-cycles:])
         return job
 
@@ -246,10 +255,23 @@ def run_dc(params, folder, dc_input, cycles):
     return spectrum.code_values(table["ones"])
 
 
+def swing_a_side(differential):
+    """Largest excursion of one side from VCM, half the largest differential magnitude."""
+    values = np.asarray(differential, dtype=float)
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise BenchError("no integrator output to read a swing from")
+    return float(np.max(np.abs(values)) / 2)
+
+
 def figures(params, folder):
-    points = run_sine(params, folder, AMPLITUDES_DBFS)
+    swings = {}
+    records = sine_records(params, folder, AMPLITUDES_DBFS, swings=swings)
+    rate, frequency = sample_rate_hz(params), signal_hz(params, RECORD_CYCLES)
+    points = [(amplitude, spectrum.sndr_db(codes, rate, frequency)) for amplitude, codes in records]
     best = spectrum.check_overload(points)
-    return {"sndr_peak_db": best[1], "dr_db": spectrum.dynamic_range_db(points)}
+    first, second = swings[best[0]]
+    return {"sndr_peak_db": best[1], "dr_db": spectrum.dynamic_range_db(points),
+            "peak_dbfs": best[0], "swing1_v": first, "swing2_v": second}
 
 
 def main(argv):

@@ -204,3 +204,15 @@ def test_testbench_refuses_a_shuffled_parameter_file(nominal, folder):
                              f"+codes={os.path.join(folder, 'shuffled.codes')}"], capture_output=True, text=True)
     assert result.returncode != 0
     assert "expected rin_ohm" in result.stdout + result.stderr
+
+
+def test_swing_is_half_the_largest_differential_magnitude():
+    assert model_run.swing_a_side([0.1, -0.7, 0.5]) == pytest.approx(0.35)
+    assert model_run.swing_a_side([0.5, 0.7, -0.1]) == pytest.approx(0.35)
+
+
+def test_swing_of_a_garbled_record_fails():
+    with pytest.raises(BenchError):
+        model_run.swing_a_side([])
+    with pytest.raises(BenchError):
+        model_run.swing_a_side([0.1, float("nan")])
