@@ -10,7 +10,7 @@ CORNER  ?= tt
 JOBS    ?= 8
 CROSSED := ff_1v62_hot,ss_1v98_cold,ss_low_rc,ff_high_rc,sf,fs
 
-.PHONY: all convert layout unit signoff test crossed mismatch offsets power model clean
+.PHONY: all convert layout unit signoff test crossed mismatch offsets power model plots clean
 
 all: convert
 
@@ -70,6 +70,11 @@ model: layout
 # supply power of each block at tt, +1/4 of full scale
 power: layout
 	signoff sim sweeps/power.toml power --corner tt --out build/sweeps/power
+
+# datasheet plots from the recorded runs and a sign-off build
+plots:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
+	$(PYTHON) doc/datasheet/plots.py build/signoff/modulator
 
 clean:
 	rm -rf build

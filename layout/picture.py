@@ -12,7 +12,7 @@ SHOWN = {(64, 20), (65, 20), (65, 44), (66, 20), (66, 13), (67, 20), (68, 20), (
          (70, 20), (71, 20), (89, 44)}
 
 
-def main(gds="build/gds/integrator1.gds", png="doc/integrator1_layout.png", width=900):
+def main(gds="build/gds/integrator1.gds", png="doc/datasheet/integrator1_layout.png", width=900):
     view = lay.LayoutView()
     view.load_layout(gds, True)
     view.load_layer_props(os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/klayout/tech/sky130A.lyp"))

@@ -124,6 +124,11 @@ def test_a_missing_agreement_folder_stops_the_run_before_drawing(tmp_path):
     assert not list(tmp_path.glob("*.png"))
 
 
+def test_unknown_plot_names_fail():
+    with pytest.raises(plots.PlotError, match="spectra"):
+        plots.main(["--only", "spectrum,spectra"])
+
+
 # ------------------------------------------------------------------------------
 # Offsets and limits
 # ------------------------------------------------------------------------------

@@ -96,7 +96,7 @@ of 1/448 of full scale, so 0.67% is three such steps.
 The drawn first integrator (`signoff run signoff/integrator1.toml` in the same
 CI run) passes DRC in the kit's KLayout deck and Magic's full rules, matches
 its schematic in netgen, and meets ota1_pm at tt, ss_cold and ff_hot. It is
-333.9 um by 419.4 um (0.140 mm2). Its picture is `doc/integrator1_layout.png`,
+333.9 um by 419.4 um (0.140 mm2). Its picture is `doc/datasheet/integrator1_layout.png`,
 made by `layout/picture.py`.
 
 The whole modulator was also run under mismatch at tt outside CI
