@@ -12,8 +12,11 @@ The circuit is hand-written SPICE on the kit's 1.8 V MOS, cap_mim_m3_1 and
 res_high_po, one block a file in `cells/`. Every block is transistors. The
 first integrator with its seven DAC1 units is drawn by a klayout.db script in
 `layout/`, passes DRC and LVS, and is simulated as its extracted netlist in
-every testbench that holds it. The test controller and the real-number model
-are not built yet (section 4).
+every testbench that holds it. A real-number SystemVerilog model of the loop
+takes its parameters from block simulations at each corner and seed, and
+judges SNDR and dynamic range. The test controller `modulator_digital` finds
+the trim codes while TEST is high and goes through the stock OpenROAD flow on
+sky130hd. The datasheet is `doc/datasheet/datasheet.md`.
 
 ## 1. Block diagram
 
@@ -150,12 +153,16 @@ make convert                 # mean_code, error_pct, power_mw, both swings
 bash .ci/run                 # unit tests, then signoff run on each configuration
 ```
 
-Three longer runs are kept out of CI and recorded in section 2.
+The longer runs below are kept out of CI and recorded in section 2 and in the
+datasheet.
 
 ```
 make crossed                 # block testbenches at crossed process, supply, temperature and RC
 make mismatch                # whole modulator at tt with four fixed mismatch seeds
 make offsets                 # comparator offsets before and after trim, 24 runs
+make model                   # loop model at tt: SNDR against RC and amplitude, recovery
+make power                   # supply power of each block at tt
+make plots                   # datasheet plots from those runs and a sign-off build
 ```
 
 The tools below are required. `signoff` is the project's sign-off command, and
@@ -170,6 +177,9 @@ failing item is on the pending list in `signoff/pending`.
 | Python 3 with numpy, scipy and pytest | bench post-processing and unit tests |
 | KLayout's Python module (`$PYTHON_EXE`, or the klayout package) | the layout script |
 | Magic and Netgen | DRC, extraction and LVS inside `signoff` |
+| Icarus Verilog 13 | the loop model, the controller's testbenches |
+| Yosys with read_slang, OpenROAD and its flow scripts (`$FLOW_HOME`) | the controller's flow on sky130hd |
+| matplotlib | the datasheet plots only (`make plots` installs it) |
 
 ## 4. Status
 
@@ -234,9 +244,12 @@ would take 100 to 130 minutes, against the 120-minute limit of a CI run.
 | Path | Contents |
 |---|---|
 | `cells/` | one subcircuit a file, the modulator at the top |
+| `model/` | the real-number model of the loop, one module a block |
+| `logic/` | the test controller and its testbenches |
+| `flow/` | the controller's OpenROAD settings, constraints and timing script |
 | `layout/` | the placement script of the drawn first integrator and its picture script |
 | `benches/` | ngspice testbenches and their Python measurement scripts |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
-| `sweeps/` | configurations of the crossed-corner, mismatch and offset runs |
+| `sweeps/` | configurations of the crossed-corner, mismatch, offset and power runs |
 | `tests/` | unit tests of the measurement scripts, their cases and the planted faults |
-| `doc/` | the design review, the crossed-corner record, the layout picture and a note on each design failure met |
+| `doc/` | the datasheet with its plots, the design review, the crossed-corner record and a note on each design failure met |
