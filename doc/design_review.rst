@@ -12,8 +12,8 @@ of the longest run) and reported only faults that they could show with a
 failing case. A second reading of the plan added case R9, and the first
 transistor runs added R10. A review of the first transistor netlist, its cells
 and testbenches, added R11 to R17, and the repaired testbenches and the
-crossed-corner run added R18. Every finding below has a test or run in the
-project that covers it, or names the later run that will.
+crossed-corner run added R18 and R19. Every finding below has a test or run in the
+project that covers it.
 
 2. Findings
 ===========
@@ -41,7 +41,7 @@ or run that covers it.
        before both pairs are tied to VCM. The DAC drivers hold a fixed code
        in TEST, and the first decision waits for settling.
      - Project row ``test_isolation`` (bench ``isolation``). Recovery within
-       128 cycles after TEST falls is a model run, which comes with the model.
+       128 cycles after TEST falls is a recorded model run (``make model``).
    * - R2
      - At ss_cold an undegenerated input pair at 0.9 V has about 0.1 V of
        overdrive and saturates at the +-375 mV thresholds. Each 1% of gain
@@ -70,16 +70,17 @@ or run that covers it.
      - medium
      - The loop is designed for -30% to +40% of nominal RC, with an
        out-of-band NTF gain of 3.
-     - Row ``model_sndr`` at ss_hot and ff_cold and a recorded model sweep of
-       RC from 0.7 to 1.4 (both come with the model).
+     - Row ``model_sndr`` at every corner (bench ``model``) and the recorded
+       model sweep of RC from 0.7 to 1.4 (``make model``). The sweep misses
+       64 dB at 0.7, which stays in the pending list.
    * - R5
      - With k1 = 0.40 the first integrator swings +-0.47 V a side at -2 dBFS,
        0.21 V under VDD at ss_cold, and clips.
      - medium
      - k1 = 0.30 and k2 = 1.04 (C1 = 4.2 pF, C2 = 1.2 pF, DAC2 18 uA), about
        +-0.35 V a side.
-     - Bench ``dc`` prints both integrators' peak swings at every corner; the
-       model will print them for sine inputs.
+     - Bench ``dc`` prints both integrators' peak swings at every corner, and
+       bench ``model`` prints them at the amplitude of its peak SNDR.
    * - R6
      - A bias resting in its zero-current state passes a start-up row whose
        final value is zero.
@@ -97,15 +98,16 @@ or run that covers it.
      - The typical ``dc`` run is timed first and the budget redone from it.
        Steps are at most 200 ps with the clock edges on breakpoints, the trim
        search is binary, and the agreement run uses two DC steps.
-     - CPU time of every bench and the CI wall time, recorded in the
-       datasheet with the run that made them.
+     - CPU time of every bench and the CI wall time, recorded in the README
+       and the datasheet with the run that made them. The budget is missed
+       and stays in the pending list.
    * - R8
      - At the DAC1 sigma limit of 0.15% the worst of twelve seeds leaves only
        1.6 dB over the 64 dB SNDR row.
      - medium
      - DAC1 units are sized for a sigma of 0.08%.
-     - Row ``dac1_unit_sigma`` (bench ``dac_unit``, 50 seeds); ``model_sndr``
-       with the fixed-seed currents comes with the model.
+     - Row ``dac1_unit_sigma`` (bench ``dac_unit``, 50 seeds) and row
+       ``model_sndr`` with each seed's DAC1 unit currents.
    * - R9
      - The TEST series switches carry the signal at about 0.9 V. At ss_cold a
        standard NMOS has 0.72 V of gate drive with 0.9 V of body bias, so a
@@ -118,8 +120,8 @@ or run that covers it.
        In TEST the open PMOS gates are lifted to the higher of VDD and their
        Rs node, so a railed input does not leak into the tied pair.
      - Project row ``quantizer_switch_ron`` (bench ``qswitch``) at every
-       corner. The delay from the Rs node to the latch will be passed to the
-       model at every corner when the model is built.
+       corner. Bench ``model`` measures the delay from the Rs node through
+       the switch at every corner and passes it to the model.
    * - R10
      - Found on the transistor netlist, not by the reviewers. With C2 at
        1.2 pF the loop fell into a limit cycle at ff_cold (code 0 to 7, the
@@ -128,8 +130,8 @@ or run that covers it.
        OTAs, the Rs pole and the switches add 0.1 to 0.2 of a cycle of delay.
      - high
      - C2 raised to 1.55 pF (A = 0.55, B = 1.31, k0 = 0.76).
-     - Bench ``dc`` at every corner (both swings printed); ``model_sndr``
-       over RC from 0.7 to 1.4 comes with the model.
+     - Bench ``dc`` at every corner (both swings printed), row ``model_sndr``
+       at every corner and the recorded model sweep of RC from 0.7 to 1.4.
    * - R11
      - The trim testbench bisected each switching point within +-12.8 mV in
        0.2 mV steps, so a comparator 12.6 mV or more off, or one that never
@@ -236,6 +238,7 @@ or run that covers it.
        the loop where the quantization error does and is shaped with it. The
        trim testbench measures the static switching point after one settling
        cycle, which is what the offset row defines.
-     - Row ``comparator_offset`` (static); the model will take the comparator
-       delay and offsets, and the agreement run compares it with the
-       transistors, which carry this memory.
+     - Row ``comparator_offset`` (static). The model takes each comparator's
+       decision delay and offset after trim, and row ``model_agreement``
+       compares it with the transistors, which carry this memory (0.16% of
+       full scale at worst).

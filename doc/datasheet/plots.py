@@ -315,7 +315,8 @@ def draw_transfer(plt, levels, model_means, dc_points, agree_points, folder):
     axes.axhline(0, color="black", linewidth=0.6)
     axes.set_xlabel("DC input (full scale)")
     axes.set_ylabel("Mean code − input (% of full scale)")
-    axes.legend(loc="best", fontsize=9)
+    axes.set_xlim(-1.0, 1.9)
+    axes.legend(loc="center right", fontsize=7)
     return save(plt, figure, folder, "dc_transfer.png")
 
 

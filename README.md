@@ -43,9 +43,9 @@ Rin, so full scale tracks the input resistors.
 
 ## 2. Results
 
-The table below gives every figure of the specification's rows that has a
-bench now, from the `signoff run` of the clean-clone `.ci/run` of 2026-12-20
-at commit 7c4334b, at the five locked corners (tt; ss_cold and ss_hot at
+The table below gives every figure of the specification's rows, from the
+`signoff run` of the clean-clone `.ci/run` of 2026-12-20 at commit b34e2a5,
+at the five locked corners (tt; ss_cold and ss_hot at
 1.62 V; ff_cold and ff_hot at 1.98 V; -40 C and 125 C). Each is the worst over
 those corners unless a corner is named. The view column says what was
 simulated. Schematic means the SPICE netlist with junction areas and
@@ -70,8 +70,13 @@ extracted for capacitance, with the other blocks as schematic.
 | comparator_offset | worst offset after trim, 8 seeds, tt, ss_cold, ff_hot, every supply and temperature | 12 mV | 6.5 mV (ff_hot, 125 C, 1.62 V) | schematic | yes |
 | comparator_offset_stretch | the same, stretch row | 8 mV | 6.5 mV | schematic | yes |
 | dac1_unit_sigma | DAC1 unit current sigma, 50 seeds, tt | 0.15% | 0.069% | schematic | yes |
-| model_sndr, model_dr_stretch, model_agreement | real-number model | | not built | | no |
-| logic and flow rows | test controller | | not built | | no |
+| model_sndr | model peak SNDR over 625 kHz, 2 seeds a corner | 64 dB min | 67.3 dB (ss_cold, seed 1) | model | yes |
+| model_dr_stretch | model dynamic range, stretch row | 72 dB min | 74.5 dB (ss_hot, seed 1) | model | yes |
+| model_agreement | model against transistors at -1/2 and +1/2 of FS | 1% of FS | 0.16% (ss_cold and ss_hot) | model and extracted | yes |
+| logic_bench, logic_bench_checks | controller testbench failures, items compared | 0; 20 min | 0 of 323 | RTL, Icarus | yes |
+| logic_reset, logic_reset_outputs | output bits X or Z after reset, bits examined | 0; 10 min | 0 of 35 | RTL, Icarus | yes |
+| flow_violations | detailed-route violations, sky130hd | 0 | 0 | routed layout | yes |
+| flow_setup_slack, flow_hold_slack | worst slack at ss_100C_1v60 and ff_n40C_1v95, 5% derate | 0 ns min | 6.766 ns setup (slow), 0.159 ns hold (fast) | routed layout | yes |
 
 The project adds three rows of its own. The quantizer in TEST with both
 integrators railed and seven real ELD units pushing its Rs nodes leaves at
@@ -114,6 +119,18 @@ Every run is within 1% of full scale, and the table below lists them.
 | 2 | -0.2522 | 0.22% | 0.2478 | 0.22% |
 | 3 | -0.2478 | 0.22% | 0.2522 | 0.22% |
 | 4 | -0.2545 | 0.45% | 0.2478 | 0.22% |
+
+The recorded model runs (`make model` of 2026-12-20 at commit b34e2a5, block
+parameters at tt without mismatch) give a peak SNDR of 73.7 dB at -1 dBFS and
+73.6 dB of dynamic range. The loop recovers 17 cycles after TEST falls with
+both integrators railed and 11 cycles after a +1 dBFS burst, against 128.
+Scaling RC from 0.8 to 1.4 of nominal keeps the peak SNDR between 70.1 dB and
+75.3 dB, but at 0.7 it falls to 62.1 dB, under 64 dB. The corners reach 0.73
+(ff_cold) and 1.33 (ss_hot), so this miss is outside them, and it stays in
+`signoff/pending`. `make power` of the same commit gives 3.07 mW at tt, of
+which the first integrator takes 1.00 mW, the quantizer 0.77 mW and the
+second integrator 0.56 mW. The datasheet (`doc/datasheet/datasheet.md`) has
+every table of these runs and their plots.
 
 The comparator offsets before trim are measured outside CI by `make offsets`
 (the trim testbench with the untrimmed search added, eight seeds at tt,
@@ -183,37 +200,43 @@ failing item is on the pending list in `signoff/pending`.
 
 ## 4. Status
 
-CI prints `signoff/pending`, which lists every row of the specification not met
-yet and every part not built yet: the real-number model (with the switch delay
-it must take), the test controller with its OpenROAD flow, two of the four
-planted faults, and the CI budget below. Every transistor row is met.
+Every row of the specification has its bench and figure and is met, and
+`signoff run` ends SIGNOFF PASS on both configurations. CI prints
+`signoff/pending`, which holds three rows of the project's own: the SNDR of
+the recorded model sweep at 0.7 of nominal RC, the CI budget below, and the
+comparator's memory of a large input step (design review R19).
 
 CI runs every bench at every corner that its rows name. The clean-clone
-`.ci/run` of 2026-12-20 at commit 7c4334b, with an empty HOME, passed in 33.9
-minutes of wall time on this machine's 8 cores and used 255 CPU minutes (the
-user and system time of every process that it waited for). The table below
-gives the time of each run in that CI run, taken from its run folder, with
-one run on each core. The trim testbench prints its own CPU time. The same
-benches ran 20% to 60% faster in the CI run of commit 4f2df3e half an hour
-earlier, with qswitch and startup unchanged between the two, so the host's
-speed moves these figures by that much.
+`.ci/run` of 2026-12-20 at commit b34e2a5, with an empty HOME, passed in 43.7
+minutes of wall time on this machine's 8 cores and used 280 CPU minutes (the
+user and system time of every process that it waited for). The spec check of
+the modulator took 35.5 minutes and its three planted faults 7.7 minutes
+after it, most of that the ten model runs of the narrow DAC1 source. The
+table below gives the time of each run in that CI run, from its run folder,
+with one run on each core. The trim, model and agree testbenches print their
+own CPU time. The budget column is the plan's.
 
-| Bench | Runs | Time a run | Total | At 4f2df3e |
+| Bench | Runs | Time a run | Total | Budget a run |
 |---|---|---|---|---|
-| trim (the real quantizer, code search and one bisection a comparator) | 96 | 48 to 93 s of CPU | 119.7 min | 99.8 min |
-| dc (whole modulator from its operating point, 4.35 us, extracted first integrator) | 10 | 378 to 443 s | 69.2 min | 52.0 min |
-| startup (bias, both integrators, quantizer, 22 DAC units, 12.5 us) | 5 | 586 to 640 s | 51.3 min | 41.6 min |
-| qswitch (slow ramp, then a clocked run) | 5 | 48 to 70 s | 5.0 min | 3.1 min |
-| isolation | 5 | 51 to 64 s | 4.7 min | 2.9 min |
-| ota1, ota2, bias | 15 | 2 to 48 s | 4.6 min | 4.0 min |
-| dac_unit | 50 | 0.8 to 2.5 s | 1.3 min | 0.8 min |
-| integrator1 configuration (DRC, LVS, extraction, ota1 and its fault) | 1 | about 40 s | 1 min | 1 min |
+| trim (the real quantizer, code search and one bisection a comparator) | 96 | 40 to 73 s of CPU | 90.8 min | 30 s |
+| dc (whole modulator from its operating point, 4.35 us, extracted first integrator) | 10 | 292 to 367 s | 54.8 min | 7 min |
+| agree (whole modulator over 7.3 us, block simulations, model) | 5 | 515 to 601 s of CPU | 46.1 min | 8 min |
+| startup (bias, both integrators, quantizer, 22 DAC units, 12.5 us) | 5 | 344 to 390 s | 31.5 min | |
+| model (block simulations, then the model on five sines) | 10 | 114 to 153 s of CPU | 22.5 min | 2 min |
+| flow (controller through the OpenROAD flow, one core) | 1 | 320 s | 5.3 min | |
+| qswitch, isolation, ota1, ota2, bias | 25 | 1 to 48 s | 10.1 min | |
+| dac_unit | 50 | 0.7 to 1.8 s | 1.1 min | |
+| controller, reset | 2 | 0.4 s | | |
+| planted faults (ten model runs, five ota1 runs, one controller run) | 16 | | about 16 min | |
+| integrator1 configuration (DRC, LVS, extraction, ota1 and its fault) | 1 | about 40 s | 1 min | |
 
-CI misses its budget of 150 CPU minutes and 25 minutes on 8 cores, a trim
-run takes more than its 30 s, and in the later run the slowest dc run (443 s)
-and qswitch run (70 s) are over their 7 minutes and one minute, where the
-earlier run met both (336 s and 42 s). The budget stands in `signoff/pending`
-with its best figure. Three attempts were made.
+CI misses its budget of 210 CPU minutes and 30 minutes on 8 cores, and on 2
+cores it would take about 140 minutes, against the 120-minute limit of a CI
+run. The trim, dc, agree and model runs are over their budgets. The budget
+stands in `signoff/pending` with its figures. Three attempts were made before
+the model and the controller were added, and are recorded below. The best of
+them, the CI run of commit 4f2df3e, took 27.0 minutes and 207 CPU minutes
+without the model, agree, flow and controller benches and their two faults.
 
 1. qswitch took its on-resistance from a slow ramp in place of an 81-point DC
    sweep, and the dc window opened 2.5 us earlier with a 2 ns step limit. The
@@ -229,15 +252,17 @@ with its best figure. Three attempts were made.
    (about 200 iterations in place of 2000), and the untrimmed search moved to
    `make offsets`. The dc testbench starts from the operating point, 170
    clock cycles in place of 230. The CI run of commit 4f2df3e took 27.0
-   minutes and 207 CPU minutes, the best figure, and that of 7c4334b, with
-   the same testbenches, 33.9 minutes and 255 CPU minutes.
+   minutes and 207 CPU minutes, and that of 7c4334b, with the same
+   testbenches, 33.9 minutes and 255 CPU minutes.
 
 A trim run needs 40 clock cycles of the whole quantizer (five for the code
 search, then one settling cycle and four decisions for each comparator), at
 0.8 to 1.8 s of CPU a cycle with eight runs side by side, plus about 7 s to
 read the netlist. Its 30 s budget would need half as many decisions or a
-cheaper decision cycle than this testbench has. On 2 cores the whole CI
-would take 100 to 130 minutes, against the 120-minute limit of a CI run.
+cheaper decision cycle than this testbench has. The agree testbench needs two
+windows of 128 cycles of the whole modulator, 288 cycles at about 1.8 s each,
+so its 8 minutes would need a cheaper cycle too. Most of a model run is its
+block simulations, of which the trim search at its corner is half.
 
 ## 5. Repository
 

@@ -1,0 +1,394 @@
+# Second-order continuous-time sigma-delta modulator, SKY130
+
+## 1. Description
+
+The modulator converts a differential input of +-1 V full scale over a 625 kHz
+band at a 40 MHz clock (oversampling ratio 32) into a 3-bit thermometer code.
+It is an analog macro for a general-purpose microcontroller on SKY130 and runs
+from 1.62 V to 1.98 V and from -40 C to 125 C. Two active-RC integrators in a
+feedback loop filter the input, so aliases around multiples of the clock are
+rejected without a filter ahead of the macro. A decimation filter and an input
+buffer are not part of this macro.
+
+Each integrator uses a fully differential two-stage Miller OTA with
+continuous-time common-mode feedback. The seven comparators of the flash
+quantizer each have a degenerated preamplifier near 0 dB gain and a
+regeneration latch whose offset is trimmed by two transistors beside the latch
+input pair. Their gate voltages come from a 4-bit res_high_po R-2R ladder per
+comparator, over +-40 mV of input-referred offset. The thermometer code is
+retimed on the falling clock edge, half a cycle after the decision, and drives
+three NRZ current-steering DACs: DAC1 into the first integrator, DAC2 into the
+second and an excess-loop-delay DAC into the quantizer input. A bias block
+forces VREFP - VREFN across a res_high_po resistor and mirrors that current
+into every DAC, so full scale tracks the input resistors.
+
+The test controller (`modulator_digital`, synthesisable SystemVerilog) finds
+the seven trim codes while TEST is high and shifts them out on a serial pin.
+
+```
+          Rin           C1                    R2           C2                 Rs
+ INP/INN --/\/--+--||--+           +--/\/--+--||--+          +--/\/--+----> quantizer
+                |      |           |       |      |          |       |      (ladder, TEST switches,
+             [ota1 + CMFB]---out1--+    [ota2 + CMFB]---out2--+       |       7 comparators, 7 trim DACs)
+                |                          |                         |            |
+           7 x dac1_unit              7 x dac2_unit             7 x eld_unit    CMP<6:0>
+                ^                          ^                         ^            |
+                +--------------------------+-------------------------+---- dac_driver (falling edge) --> DOUT<6:0>
+  VREFP/VREFN --> bias (start-up, res_high_po) --> DAC and OTA currents;   ladder midpoint --> VCM
+  CLK --> clock_buffer;   TEST, HALF, TRIM<27:0> <-- modulator_digital (controller, trim mux, encoder)
+```
+
+## 2. Pins
+
+The analog macro `modulator` has the pins below.
+
+| Pin | Direction | Function |
+|---|---|---|
+| VDD, VSS | supply | 1.62 V to 1.98 V |
+| VREFP, VREFN | input | reference, 1.4 V and 0.4 V; VREFP - VREFN sets full scale |
+| INP, INN | input | differential input, common mode at VCM |
+| CLK | input | 40 MHz clock; the quantizer decides on the rising edge |
+| TEST | input | high: TEST series switches open, comparator inputs tied to VCM, DAC code held at +1/7 |
+| HALF | input | adds half a trim step, during the search only |
+| TRIM<27:0> | input | trim code of comparator k on TRIM<4k+3:4k>; code 0 is -40 mV, 5.3 mV a step |
+| CMP<6:0> | output | comparator outputs, thermometer, CMP0 at the lowest threshold |
+| DOUT<6:0> | output | thermometer code retimed on the falling edge, which drives the DACs |
+| VCM | output | ladder midpoint, 0.9 V, the common mode of input, integrators and comparators |
+
+The test controller `modulator_digital` has the pins below. Its clock is CLK.
+
+| Pin | Direction | Width | Function |
+|---|---|---|---|
+| clk | input | 1 | modulator clock |
+| rst_n | input | 1 | asynchronous reset, active low |
+| test | input | 1 | starts the trim search; synchronised by two flip-flops |
+| trim_pins | input | 28 | trim codes applied while test is low |
+| cmp | input | 7 | CMP<6:0> of the macro |
+| dout | input | 7 | DOUT<6:0> of the macro |
+| trim | output | 28 | to TRIM<27:0>: the search codes, the codes found, or trim_pins |
+| half | output | 1 | to HALF, high during the search |
+| code | output | 3 | number of ones in dout, registered on the rising edge |
+| sout | output | 1 | serial frame of the codes and flags |
+| flag | output | 1 | some comparator never flipped |
+| done | output | 1 | search finished and shifted out |
+
+## 3. Operating conditions
+
+The figures of this datasheet hold under the conditions below. The five
+sign-off corners combine them with the process and passive corners.
+
+| Item | Value |
+|---|---|
+| supply VDD | 1.62 V to 1.98 V, 1.8 V typical |
+| temperature | -40 C to 125 C, 27 C typical |
+| reference | VREFP = 1.4 V, VREFN = 0.4 V, from a source of 10 Ohm and 100 pF |
+| input | +-1 V differential full scale (VREFP - VREFN), common mode 0.9 V, driven through 100 Ohm a side |
+| clock | 40 MHz, 200 ps edges |
+| signal band | 625 kHz |
+
+| Corner | Process | VDD | Temperature | res_high_po and MIM |
+|---|---|---|---|---|
+| tt | tt | 1.8 V | 27 C | typical |
+| ss_cold | ss | 1.62 V | -40 C | high |
+| ss_hot | ss | 1.62 V | 125 C | high |
+| ff_cold | ff | 1.98 V | -40 C | low |
+| ff_hot | ff | 1.98 V | 125 C | low |
+
+## 4. Trim
+
+With TEST high the quantizer opens its series switches between the Rs nodes
+and the comparators' signal inputs, and between the ladder taps and their
+reference inputs, then ties both input pairs of every comparator to VCM. The
+DAC drivers hold the code at +1/7, so the integrators run to their rails
+without disturbing the tied inputs. The controller then runs the sequence
+below, counted in clock cycles.
+
+| Step | Cycles | Action |
+|---|---|---|
+| synchronise | 3 | test passes two flip-flops; trim is set to 0 and half rises |
+| settle | 32 | tied inputs and trim DACs settle |
+| search | 64 | sixteen steps of four cycles: code change, settling decision, decision, read |
+| shift | 36 | start bit, then 35 data bits on sout |
+| total | 136 | test high to done (3.4 us) |
+
+All seven codes step together from 0. A comparator's code freezes at its first
+decision of 1. One already at 1 with code 0 (offset below the range) keeps
+code 0 and one still at 0 with code 15 (above the range) keeps code 15, and
+both set their flag bit and flag. With half high during the search the code
+kept is the nearest one, so the residue is within half a step (2.7 mV) once
+half falls. The frame on sout idles low, starts with a 1, and then carries
+comparator 0 to 6, each as its 4-bit code MSB first followed by its flag bit,
+one bit a clock. done rises on the clock after the last bit and stays high
+while test is high, and the codes found drive trim. With test low, trim
+follows trim_pins one clock later. The loop then needs at most a few tens of
+cycles to recover from the railed integrators (section 5).
+
+## 5. Performance
+
+Every figure below comes from the `signoff run` of the clean-clone `.ci/run`
+of 2026-12-20 at commit b34e2a5, at the five corners of section 3, unless a
+row names another run. Each is the worst over those corners, and the corner
+is named. The view column says what was simulated. Extracted means the first
+integrator's layout extracted for capacitance with every other block as its
+schematic (SPICE with junction areas and estimated wire loads). Model means
+the real-number model with parameters from block simulations of that same
+netlist at the same corner and seed.
+
+| Row | Figure | Limit | Worst (where) | View |
+|---|---|---|---|---|
+| dc_typical | mean code error over 128 cycles at +-1/4 of full scale, tt | 1% of FS | 0.00% (tt) | extracted |
+| dc_corners | the same at every corner | 2% of FS | 0.67% (ss_cold, +1/4) | extracted |
+| power | supply and reference power, tt, 1.8 V, 40 MHz | 8 mW | 3.06 mW (tt) | extracted |
+| ota1_ugbw | OTA1 unity-gain frequency in its integrator | 80 MHz min | 86.6 MHz (ss_hot) | extracted |
+| ota1_pm | OTA1 phase margin | 50 deg min | 54.4 deg (ff_cold) | extracted |
+| ota1_cm_pm | OTA1 CMFB phase margin | 45 deg min | 47.6 deg (ff_hot) | extracted |
+| ota2_pm | OTA2 phase margin, loaded by the quantizer | 50 deg min | 69.2 deg (ff_hot) | extracted |
+| ota2_cm_pm | OTA2 CMFB phase margin | 45 deg min | 64.4 deg (ff_hot) | extracted |
+| bias_pm | bias loop phase margin | 45 deg min | 48.8 deg (ff_hot) | schematic |
+| bias_startup | DAC reference current within 1%, from 90% of supply | 10 us | 1.94 us (ss_hot) | extracted |
+| bias_level | voltage across the bias resistor over VREFP - VREFN | 0.98 to 1.02 | 0.99998 to 1.00000 | extracted |
+| ota1_cmfb_startup | first integrator CM error after power-up | 20 mV | 17.8 mV (ss_cold) | extracted |
+| ota2_cmfb_startup | second integrator CM error after power-up | 20 mV | 10.8 mV (ss_cold) | extracted |
+| comparator_offset | offset after trim, 8 seeds, tt, ss_cold, ff_hot, 1.62 V and 1.98 V, -40 C and 125 C | 12 mV | 6.5 mV (ff_hot, 125 C, 1.62 V) | schematic |
+| comparator_offset_stretch | the same, stretch | 8 mV | 6.5 mV | schematic |
+| dac1_unit_sigma | DAC1 unit current sigma, 50 seeds, tt | 0.15% | 0.069% | schematic |
+| model_sndr | peak SNDR over 625 kHz, 2 seeds a corner | 64 dB min | 67.3 dB (ss_cold, seed 1) | model |
+| model_dr_stretch | dynamic range over 625 kHz, stretch | 72 dB min | 74.5 dB (ss_hot, seed 1) | model |
+| model_agreement | model against transistors, DC inputs of -1/2 and +1/2 of FS | 1% of FS | 0.16% (ss_cold, ss_hot) | model and extracted |
+| logic_bench | failures of the controller's self-checking testbench | 0 | 0 | RTL, Icarus |
+| logic_bench_checks | items compared by that testbench | 20 min | 323 | RTL, Icarus |
+| logic_reset | output bits X or Z after reset | 0 | 0 | RTL, Icarus |
+| logic_reset_outputs | output bits examined | 10 min | 35 | RTL, Icarus |
+| flow_violations | detailed-route violations, sky130hd | 0 | 0 | routed layout |
+| flow_setup_slack | worst setup slack, ss_100C_1v60 and ff_n40C_1v95, 5% derate | 0 ns min | 6.766 ns (slow) | routed layout |
+| flow_hold_slack | worst hold slack, the same | 0 ns min | 0.159 ns (fast) | routed layout |
+
+The project adds three rows of its own, met in the same run. The quantizer in
+TEST with both integrators railed leaves at most 0.43 mV (ss_cold) across any
+tied comparator input pair, against 1 mV. The TEST series switches stay at or
+under 759 Ohm (ss_cold) against 1 kOhm. Every DAC unit current is within 1%
+1.94 us after the supply reaches 90% (ss_hot), against 2 us.
+
+The model's figures at each corner follow, with both seeds. The swings are
+the largest excursion of one side of each integrator from VCM at the
+amplitude of the peak, read at the clock edges. The agreement columns give
+the triangular-weighted mean codes of the transistors and the model.
+
+| Corner | Peak SNDR | Peak at | DR | OTA1 swing | OTA2 swing | Transistors at -1/2, +1/2 | Model at -1/2, +1/2 | Agreement |
+|---|---|---|---|---|---|---|---|---|
+| tt | 70.4, 72.6 dB | -3, -1 dBFS | 74.9, 75.4 dB | 0.30, 0.36 V | 0.34, 0.41 V | -0.50062, +0.50185 | -0.50082, +0.50082 | 0.10% |
+| ss_cold | 67.3, 69.8 dB | -1, -1 dBFS | 76.4, 76.6 dB | 0.35, 0.35 V | 0.39, 0.39 V | -0.50817, +0.51058 | -0.50893, +0.50900 | 0.16% |
+| ss_hot | 68.4, 68.7 dB | -1, -1 dBFS | 74.5, 75.3 dB | 0.35, 0.35 V | 0.39, 0.38 V | -0.50048, +0.50268 | -0.50117, +0.50110 | 0.16% |
+| ff_cold | 73.5, 73.0 dB | -3, -3 dBFS | 75.6, 77.2 dB | 0.34, 0.34 V | 0.46, 0.46 V | -0.49979, +0.49986 | -0.49918, +0.49911 | 0.08% |
+| ff_hot | 72.9, 74.1 dB | -3, -1 dBFS | 74.8, 76.9 dB | 0.34, 0.39 V | 0.43, 0.48 V | -0.49650, +0.49753 | -0.49650, +0.49677 | 0.08% |
+
+The transfer of the model (make model parameters, tt) against the
+transistor points of the same CI run is plotted in `dc_transfer.png`, as the
+error of the mean code in percent of full scale.
+
+![DC transfer, model against transistors](dc_transfer.png)
+
+Each planted fault fails its row in the same run. A middle DAC1 unit with its
+source drawn 28 um wide in place of 31 um (schematic and layout alike) gives
+48.8 to 51.1 dB of peak SNDR over the ten model runs, against 64 dB. OTA1
+without its Miller capacitors gives -3.6 to -0.3 deg of phase margin. A
+controller that steps its codes down gives 87 failures. A layout patch that
+opens a DAC1 unit fails LVS in the drawn integrator's configuration.
+
+## 6. Comparator offsets before and after trim
+
+The offsets before trim are measured outside CI by `make offsets`: the trim
+testbench with its untrimmed search added, on the real quantizer cell
+(schematic) with eight fixed mismatch seeds at tt, ss_cold and ff_hot, at
+1.62 V and -40 C, with codes found at 27 C and 1.8 V. Its run of 2026-12-20
+was made on the cells of commit 7c4334b, which no later commit has changed.
+The untrimmed sigma over 168 comparators is 7.5 mV, so the +-40 mV trim range
+covers 5.3 sigma. The worst untrimmed offset is 19.5 mV (ss_cold), no
+comparator was flagged, and after trim the same runs leave at most 5.5 mV. The
+table gives each comparator's figures over the 24 runs, and
+`offsets.png` plots every run.
+
+| Comparator | Threshold | Untrimmed mean | Untrimmed sigma | Worst after trim |
+|---|---|---|---|---|
+| 0 | -375 mV | -2.88 mV | 7.44 mV | 2.5 mV |
+| 1 | -250 mV | -2.49 mV | 7.41 mV | 4.5 mV |
+| 2 | -125 mV | 0.13 mV | 9.03 mV | 3.5 mV |
+| 3 | 0 mV | -1.59 mV | 7.73 mV | 2.5 mV |
+| 4 | +125 mV | -0.35 mV | 8.00 mV | 5.5 mV |
+| 5 | +250 mV | 1.08 mV | 6.40 mV | 3.5 mV |
+| 6 | +375 mV | 3.16 mV | 5.35 mV | 4.5 mV |
+
+![Offsets before and after trim](offsets.png)
+
+The offsets after trim at every supply and temperature are the row
+comparator_offset in section 5. A switching point is read to 1 mV, the
+midpoint of the last bisection step.
+
+## 7. Power by block
+
+`make power` runs the whole modulator at tt, 1.8 V and 40 MHz with a DC input
+of +1/4 of full scale, with each block's supply pin on its own ammeter, and
+averages power from cycle 20 to cycle 40 after the first clock edge. Its run
+of 2026-12-20 at commit b34e2a5 (extracted first integrator, every other
+block schematic) gives the table below. The total agrees with the power row
+of section 5 (3.06 mW).
+
+| Block | Power |
+|---|---|
+| integrator1 (OTA1 with its CMFB, seven DAC1 units) | 0.998 mW |
+| quantizer (seven comparators, trims, ladder bias) | 0.768 mW |
+| integrator2 (OTA2 with its CMFB) | 0.560 mW |
+| reference pins (ladder, bias resistor and trim R-2R ladders) | 0.320 mW |
+| bias | 0.279 mW |
+| ELD DAC | 0.074 mW |
+| DAC2 | 0.034 mW |
+| clock buffer | 0.025 mW |
+| DAC driver | 0.008 mW |
+| total | 3.067 mW |
+
+The test controller is synthesised logic outside the macro, and its power
+was not simulated.
+
+## 8. Area
+
+Only the first integrator (Rin, C1, OTA1 and the seven DAC1 units) and the
+test controller are drawn. The first integrator is drawn by
+`layout/integrator1.py` and measures 333.9 um by 419.4 um (0.140 mm2). The
+controller, placed and routed by the stock OpenROAD flow on sky130hd, has a
+core of 121.4 um by 119.7 um (14,534 um2, 45% filled with cells) in a die of
+129.8 um by 129.8 um. The other blocks have no layout, so their area is not
+given.
+
+![Drawn first integrator](integrator1_layout.png)
+
+![Routed test controller](controller_layout.png)
+
+## 9. Real-number model
+
+The model (`model/`, one SystemVerilog module a block, Icarus Verilog) follows
+the loop's equations. Each integrator is its RC with the OTA's DC gain,
+one-pole gain-bandwidth product and output swing limit. Each DAC is seven unit
+currents, NRZ, switched half a cycle after the sampling edge plus the driver's
+delay. The Rs node is a one-pole section with its capacitance, the TEST series
+switch a one-pole lag with its delay, and the quantizer seven comparators with
+the offsets left after trim and their decision delay. The loop is integrated
+in fixed steps of 1/64 of a clock period, each block by the exact exponential
+of its own equations over the step.
+
+Every run of the `model` testbench first simulates the blocks at its own
+corner and seed, through the same netlists as every other testbench, and
+takes all parameters from those simulations. Nothing is cached between runs.
+
+| Parameter | Block simulation |
+|---|---|
+| DAC1, DAC2 and ELD unit currents | operating points of the bias block, both integrators and the DAC units, one unit turned at a time, with the seed's mismatch |
+| Rin | the same operating points, with a step at the input |
+| R2, Rs, C1, C2 | the kit's devices at the corner, at DC and at 1 MHz |
+| OTA DC gain and gain-bandwidth | AC analysis of each integrator with a DC feedback resistor, at 10 Hz and 1 MHz |
+| OTA output swing | operating points with both virtual grounds driven 20 mV apart, each way |
+| Rs node capacitance, series switch delay | AC analysis of the quantizer at 50 MHz, clock low |
+| comparator offsets after trim | codes found as the controller finds them at 27 C and 1.8 V, then switching points at the run's supply and temperature, to 4 mV |
+| decision delay | the same transient, rising clock edge to a comparator output |
+| DAC driver delay | transient of the clock buffer and DAC driver, falling clock edge to the switch lines |
+| input noise | `.noise` of the first integrator, integrated from 1 kHz to 625 kHz |
+
+ngspice's devices are silent in transient, so the thermal and flicker noise
+of Rin, OTA1 and the DAC1 units enters the model as a white, seeded source at
+the input whose density is the `.noise` result integrated over the band. The
+noise figures of the model are therefore an estimate from `.noise`.
+
+The model is then run on coherent sines of -60, -6, -3, -1 and +1 dBFS at
+112 kHz, 8192 cycles each after 256 cycles of settling, and the spectrum of
+each record is taken with a Hann window. Peak SNDR is the best of these, and
+the +1 dBFS run must fall at least 3 dB below the peak, so the peak is not
+clipped at the edge of the sweep. Dynamic range is the SNDR at -60 dBFS plus
+60 dB, the input level where SNDR would reach 0 dB with a slope of 1 dB/dB.
+
+## 10. Recorded model runs
+
+`make model` simulates the blocks at tt without mismatch (the `model`
+testbench run by `signoff sim` with no seed), then runs the model on the
+parameters it found. Its run of 2026-12-20 at commit b34e2a5 found the
+values below, with the extracted first integrator.
+
+| Parameter | Value at tt |
+|---|---|
+| Rin, R2 | 20.25 kOhm a side |
+| C1, C2 | 4.104 pF, 1.518 pF a side |
+| Rs and the capacitance at its node | 4.018 kOhm, 1.08 pF |
+| DAC1, DAC2, ELD unit currents | 3.519 uA, 2.610 uA, 5.896 uA |
+| OTA1 DC gain, gain-bandwidth, swing a side | 1114, 138 MHz, 0.85 V |
+| OTA2 DC gain, gain-bandwidth, swing a side | 1055, 106 MHz, 0.87 V |
+| decision delay, switch delay, DAC driver delay | 1.02 ns, 89 ps, 1.61 ns |
+| input noise, integrated over the band | 68 nV/sqrt(Hz) equivalent white |
+
+The capacitance at the Rs node is about five times the 0.2 pF that the plan
+assumed, because the TEST series switches and the seven comparator input
+pairs load it. The Rs pole is therefore near 4.4 ns in place of 0.8 ns, and
+the model carries it at every corner.
+
+The same run gives the figures below. A sweep point that misses 64 dB is a
+failure and is listed as such.
+
+| Run | Result | Limit | Met |
+|---|---|---|---|
+| peak SNDR against amplitude | 73.7 dB at -1 dBFS; 49.7 dB at 0 dBFS | 64 dB | yes |
+| dynamic range, from -60 dBFS | 73.6 dB | 72 dB (stretch) | yes |
+| SNDR at 0.7 of nominal RC | 62.1 dB | 64 dB | no |
+| SNDR at 0.8, 0.9, 1.0 of nominal RC | 75.3, 73.8, 73.7 dB | 64 dB | yes |
+| SNDR at 1.1, 1.2, 1.3, 1.4 of nominal RC | 73.4, 71.6, 71.0, 70.1 dB | 64 dB | yes |
+| recovery after 200 cycles of TEST with both integrators railed | 17 cycles | 128 cycles | yes |
+| recovery from a +1 dBFS burst of 512 cycles, back to -6 dBFS | 11 cycles | 128 cycles | yes |
+
+RC is scaled by scaling C1 and C2 together, with every other parameter at tt.
+The corners reach 0.73 of nominal (ff_cold) and 1.33 (ss_hot), and their own
+model runs in section 5 give 73.0 dB and 68.4 dB at worst. Between 0.8 and
+0.7 of nominal RC the peak SNDR falls by 13 dB, so ff_cold sits about 5% from
+that edge. The miss at 0.7 stays in `signoff/pending`. The loop has recovered
+at the first cycle after which both integrator outputs stay within 1.25 times
+the largest value they reach in the same run without the event.
+
+![SNDR against input amplitude](sndr_amplitude.png)
+
+![Output spectrum at -1 dBFS](spectrum.png)
+
+![Peak SNDR against RC](sndr_rc.png)
+
+
+## 11. Verification and CI cost
+
+The project's sign-off command `signoff` runs every testbench at every corner
+that its rows name and judges each figure against the specification's limit.
+`.ci/run` installs what the tests use, runs the unit tests of the
+measurement scripts, and then `signoff run` on both configurations: the
+modulator, and the drawn first integrator (DRC in the kit's KLayout deck and
+Magic's full rules, LVS in netgen, extraction). Four planted faults, each a
+patch applied to a copy of the project, must fail their rows.
+
+The clean-clone `.ci/run` of 2026-12-20 at commit b34e2a5 passed with an
+empty HOME in 43.7 minutes of wall time on 8 cores and used 280 CPU minutes.
+Both configurations end SIGNOFF PASS. The table gives the CPU time of each
+testbench in that run.
+
+| Testbench | Runs | CPU a run | Total |
+|---|---|---|---|
+| trim | 96 | 40 to 73 s | 90.8 min |
+| dc | 10 | 292 to 367 s | 54.8 min |
+| agree | 5 | 515 to 601 s | 46.1 min |
+| startup | 5 | 344 to 390 s | 31.5 min |
+| model | 10 | 114 to 153 s | 22.5 min |
+| flow | 1 | 320 s | 5.3 min |
+| qswitch, isolation, ota1, ota2, bias | 25 | 1 to 48 s | 10.1 min |
+| dac_unit | 50 | 0.7 to 1.8 s | 1.1 min |
+| controller, reset | 2 | 0.4 s | under 0.1 min |
+| planted faults | 16 | | about 16 min |
+| integrator1 configuration | 1 | about 40 s | 1 min |
+
+This misses the plan's budget of 210 CPU minutes and 30 minutes on 8 cores,
+and on 2 cores the run would take about 140 minutes, over the 120-minute
+limit of a CI run. The README (section 4) records the three attempts made to
+cut it, and the budget stays open in `signoff/pending`.
+
+The longer runs are kept out of CI and recorded in this datasheet and the
+README: `make offsets` (section 6), `make power` (section 7), `make model`
+(section 10), `make crossed` and `make mismatch`.
