@@ -182,9 +182,14 @@ the triangular-weighted mean codes of the transistors and the model.
 | ff_cold | 73.5, 73.0 dB | -3, -3 dBFS | 75.6, 77.2 dB | 0.34, 0.34 V | 0.46, 0.46 V | -0.49979, +0.49986 | -0.49918, +0.49911 | 0.08% |
 | ff_hot | 72.9, 74.1 dB | -3, -1 dBFS | 74.8, 76.9 dB | 0.34, 0.39 V | 0.43, 0.48 V | -0.49650, +0.49753 | -0.49650, +0.49677 | 0.08% |
 
-The transfer of the model (make model parameters, tt) against the
-transistor points of the same CI run is plotted in `dc_transfer.png`, as the
-error of the mean code in percent of full scale.
+The plot below gives the error of the mean code against the ideal transfer,
+in percent of full scale, for the transistor points of the same CI run (dc
+testbench at +-1/4, agree testbench at +-1/2) and for the model. The line is
+the model on the parameters of `make model` (tt, section 10). The transistors
+are up to 1.06% off the ideal transfer at +1/2 (ss_cold), because the DAC
+currents and Rin do not track exactly over the corners, and the model
+follows them within 0.16% since it takes both from the same block
+simulations.
 
 ![DC transfer, model against transistors](dc_transfer.png)
 
@@ -254,9 +259,9 @@ was not simulated.
 Only the first integrator (Rin, C1, OTA1 and the seven DAC1 units) and the
 test controller are drawn. The first integrator is drawn by
 `layout/integrator1.py` and measures 333.9 um by 419.4 um (0.140 mm2). The
-controller, placed and routed by the stock OpenROAD flow on sky130hd, has a
-core of 121.4 um by 119.7 um (14,534 um2, 45% filled with cells) in a die of
-129.8 um by 129.8 um. The other blocks have no layout, so their area is not
+controller, placed and routed by the stock OpenROAD flow on sky130hd in the
+flow's run of the CI run of section 5, has 6,556 um2 of cells filling 45% of
+a core of 121.4 um by 119.7 um, in a die of 129.8 um by 129.8 um. The other blocks have no layout, so their area is not
 given.
 
 ![Drawn first integrator](integrator1_layout.png)
