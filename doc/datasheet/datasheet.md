@@ -74,8 +74,7 @@ The test controller `modulator_digital` has the pins below. Its clock is CLK.
 
 ## 3. Operating conditions
 
-The figures of this datasheet hold under the conditions below. The five
-sign-off corners combine them with the process and passive corners.
+The figures of this datasheet hold under the conditions below.
 
 | Item | Value |
 |---|---|
@@ -85,6 +84,8 @@ sign-off corners combine them with the process and passive corners.
 | input | +-1 V differential full scale (VREFP - VREFN), common mode 0.9 V, driven through 100 Ohm a side |
 | clock | 40 MHz, 200 ps edges |
 | signal band | 625 kHz |
+
+The five sign-off corners are listed below.
 
 | Corner | Process | VDD | Temperature | res_high_po and MIM |
 |---|---|---|---|---|
@@ -120,8 +121,8 @@ half falls. The frame on sout idles low, starts with a 1, and then carries
 comparator 0 to 6, each as its 4-bit code MSB first followed by its flag bit,
 one bit a clock. done rises on the clock after the last bit and stays high
 while test is high, and the codes found drive trim. With test low, trim
-follows trim_pins one clock later. The loop then needs at most a few tens of
-cycles to recover from the railed integrators (section 5).
+follows trim_pins one clock later. The loop then recovers from the railed
+integrators within 17 cycles in the model (section 10), against 128.
 
 ## 5. Performance
 
@@ -283,6 +284,7 @@ of its own equations over the step.
 Every run of the `model` testbench first simulates the blocks at its own
 corner and seed, through the same netlists as every other testbench, and
 takes all parameters from those simulations. Nothing is cached between runs.
+The table lists each parameter with the simulation that sets it.
 
 | Parameter | Block simulation |
 |---|---|
