@@ -17,8 +17,10 @@ TEST series switches and the seven comparator input pairs, so the pole is
 near 4.4 ns. That extra delay in the loop eats the phase margin that the
 loop gains leave at small RC. With every other parameter unchanged, the model
 at 0.7 of nominal RC gives 75.3 dB with 0.22 pF at the Rs node and 62.1 dB
-with the measured 1.08 pF (run of 2026-12-20 on the tt parameters of
-``make model`` at commit b34e2a5, amplitudes -6, -3, -1 and +1 dBFS).
+with the measured 1.08 pF. These two figures come from single runs of
+``model_run.run_sine`` on the tt parameters of ``make model`` at commit
+b34e2a5, with C1 and C2 scaled by 0.7, at -6, -3, -1 and +1 dBFS, on
+2026-12-20.
 
 3. Fix
 ------

@@ -352,8 +352,9 @@ The corners reach 0.73 of nominal (ff_cold) and 1.33 (ss_hot), and their own
 model runs in section 5 give 73.0 dB and 68.4 dB at worst. Between 0.8 and
 0.7 of nominal RC the peak SNDR falls by 13 dB, so ff_cold sits about 5% from
 that edge. The model at 0.7 of nominal RC gives 75.3 dB when the Rs node
-carries the 0.22 pF of the plan in place of the measured 1.08 pF, so the Rs
-pole causes the miss. It stays in `signoff/pending`. The loop has recovered
+carries the 0.22 pF of the plan in place of the measured 1.08 pF (a single
+model run of 2026-12-20 on the same parameters, recorded with the failure
+note on the Rs node capacitance), so the Rs pole causes the miss. It stays in `signoff/pending`. The loop has recovered
 at the first cycle after which both integrator outputs stay within 1.25 times
 the largest value they reach in the same run without the event.
 
