@@ -72,7 +72,8 @@ or run that covers it.
        out-of-band NTF gain of 3.
      - Row ``model_sndr`` at every corner (bench ``model``) and the recorded
        model sweep of RC from 0.7 to 1.4 (``make model``). The sweep misses
-       64 dB at 0.7, which stays in the pending list.
+       64 dB at 0.7 (62.1 dB), because the Rs node carries 1.08 pF in place
+       of the 0.2 pF planned. The miss stays in the pending list.
    * - R5
      - With k1 = 0.40 the first integrator swings +-0.47 V a side at -2 dBFS,
        0.21 V under VDD at ss_cold, and clips.
