@@ -16,13 +16,12 @@ import waveform
 
 INPUTS = (-0.5, 0.5)             # differential, in units of full scale
 CODES = 128
-PERIOD_S = 25e-9
+PERIOD_S = blocks.PERIOD_S
 FIRST_EDGE_S = 0.1e-6
 SETTLE_CYCLES = 24               # from the operating point, integrators may start railed
 STEP_CYCLES = 8                  # after the input step, before the second window
 STEP_RAMP_S = 10e-9
 SAMPLE_BEFORE_EDGE_S = 0.5e-9    # the retimed code is read just before a rising edge
-COMMON_MODE_V = 0.9              # the ladder midpoint, as in the dc testbench
 TRIM_CODE = 8                    # mid-scale, as the dc testbench; this run has no mismatch
 DATA_FILE = "agree.dat"
 CELLS = os.path.join(blocks.ROOT, "cells")
@@ -74,7 +73,8 @@ def deck(header, netlist):
     first, step, second = windows()
     step_time = FIRST_EDGE_S + step * PERIOD_S
     stop = FIRST_EDGE_S + (second + CODES) * PERIOD_S
-    low, high = INPUTS
+    # each input level as the voltages of the positive and negative input pins
+    levels = [(blocks.COMMON_MODE_V + level / 2, blocks.COMMON_MODE_V - level / 2) for level in INPUTS]
     trim = " ".join(["zero", "zero", "zero", "one"] * 7)
     dout = " ".join(f"dout{k}" for k in range(7))
     cmp = " ".join(f"cmp{k}" for k in range(7))
@@ -86,32 +86,10 @@ def deck(header, netlist):
         *(f".include {os.path.join(CELLS, name)}.spice"
           for name in ("integrator2", "quantizer", "dac_driver", "modulator")),
         "",
-        "* supply and references",
-        "vdd       vdd     0 {vdd}",
-        "vrefp_src vrefp_s 0 {vrefp}",
-        "rrefp     vrefp_s vrefp 10",
-        "crefp     vrefp   0 100p",
-        "vrefn_src vrefn_s 0 {vrefn}",
-        "rrefn     vrefn_s vrefn 10",
-        "crefn     vrefn   0 100p",
-        "",
-        "* input, 100 Ohm a side, stepping from the first level to the second",
-        f"vinp inp_s 0 pwl(0 {COMMON_MODE_V + low / 2:.6g} {step_time:.6g} {COMMON_MODE_V + low / 2:.6g}"
-        f" {step_time + STEP_RAMP_S:.6g} {COMMON_MODE_V + high / 2:.6g})",
-        "rinp inp_s inp 100",
-        f"vinn inn_s 0 pwl(0 {COMMON_MODE_V - low / 2:.6g} {step_time:.6g} {COMMON_MODE_V - low / 2:.6g}"
-        f" {step_time + STEP_RAMP_S:.6g} {COMMON_MODE_V - high / 2:.6g})",
-        "rinn inn_s inn 100",
-        "",
-        "* clock, 40 MHz with 200 ps edges, and static pins",
-        f"vclk  clk_s 0 pulse(0 {{vdd}} {FIRST_EDGE_S:.6g} 0.2n 0.2n 12.3n {PERIOD_S:.6g})",
-        "rclk  clk_s clk 50",
-        "vone  one_s 0 {vdd}",
-        "rone  one_s one 1k",
-        "vzero zero  0 0",
-        "rtest zero  test 1k",
-        "rhalf zero  half 1k",
-        "",
+        *blocks.modulator_sources(
+            f"pwl(0 {levels[0][0]:.6g} {step_time:.6g} {levels[0][0]:.6g} {step_time + STEP_RAMP_S:.6g} {levels[1][0]:.6g})",
+            f"pwl(0 {levels[0][1]:.6g} {step_time:.6g} {levels[0][1]:.6g} {step_time + STEP_RAMP_S:.6g} {levels[1][1]:.6g})",
+            FIRST_EDGE_S),
         f"xmod vdd 0 vrefp vrefn inp inn clk test half {trim} {dout} {cmp} vcm modulator",
         "",
         "* KLU halves the matrix time of this netlist, as in the dc testbench",

@@ -28,7 +28,7 @@ GAIN_HZ = 10.0                 # DC gain read here
 SLOPE_HZ = 1e6                 # gain-bandwidth read here, on the one-pole slope
 NOISE_LOW_HZ = 1e3
 BAND_HZ = 625e3
-QUANTIZER_HZ = 50e6            # Rs pole and switch delay read here
+QUANTIZER_HZ = 100e6           # Rs pole and switch delay read here
 OFFSET_RESOLUTION_V = 0.004    # two decisions a comparator, against 125 mV between thresholds
 FATAL_TEXT = ("timestep too small", "singular matrix", "no convergence", "error")
 LEAF_CELLS = ("integrator1", "ota2", "dac2_unit", "eld_unit", "bias", "clock_buffer", "retime_flop",
@@ -104,15 +104,62 @@ def head(title, header, netlist):
             f".include {os.path.join(CELLS, 'quantizer.spice')}", ""]
 
 
-SUPPLIES = [
+REFERENCES = [
     "vdd    vdd    0 {vdd}",
     "vrefp  vrefp  0 {vrefp}",
     "vrefn  vrefn  0 {vrefn}",
-    "vcm    vcm    0 {(vrefp + vrefn) / 2}",
     "xbias  vrefp vrefn ib1 ib2 ibq vbp vbpc vbn vbnc vbpe vbpce vbne vbnce vdd 0 bias",
     "",
 ]
+
+# Without the quantizer's ladder, the DAC testbench holds VCM with a source,
+# which also holds the virtual grounds there.
+SUPPLIES = REFERENCES[:-1] + ["vcm    vcm    0 {(vrefp + vrefn) / 2}", ""]
 QUANTIZER_BIAS = "xqbias ibq qvbp qvbpc vcm vdd 0 quantizer_bias"
+
+
+# ------------------------------------------------------------------------------
+# Sources of a whole-modulator testbench
+# ------------------------------------------------------------------------------
+# As in the dc testbench: the references through 10 Ohm and 100 pF, the input
+# through 100 Ohm a side, the clock through 50 Ohm with 200 ps edges, and the
+# static pins through 1 kOhm.
+
+COMMON_MODE_V = 0.9
+
+
+def modulator_sources(positive, negative, first_edge_s, supplies=()):
+    """Source lines for the modulator's pins; positive and negative are the input sources' values.
+
+    supplies are more lines that go with the supply, such as ammeters.
+    """
+    return [
+        "* supply and references",
+        "vdd       vdd     0 {vdd}",
+        "vrefp_src vrefp_s 0 {vrefp}",
+        "rrefp     vrefp_s vrefp 10",
+        "crefp     vrefp   0 100p",
+        "vrefn_src vrefn_s 0 {vrefn}",
+        "rrefn     vrefn_s vrefn 10",
+        "crefn     vrefn   0 100p",
+        *supplies,
+        "",
+        "* input, 100 Ohm a side",
+        f"vinp inp_s 0 {positive}",
+        "rinp inp_s inp 100",
+        f"vinn inn_s 0 {negative}",
+        "rinn inn_s inn 100",
+        "",
+        "* clock, 40 MHz with 200 ps edges, and static pins",
+        f"vclk  clk_s 0 pulse(0 {{vdd}} {first_edge_s:.6g} 0.2n 0.2n 12.3n {PERIOD_S:.6g})",
+        "rclk  clk_s clk 50",
+        "vone  one_s 0 {vdd}",
+        "rone  one_s one 1k",
+        "vzero zero  0 0",
+        "rtest zero  test 1k",
+        "rhalf zero  half 1k",
+        "",
+    ]
 
 
 # ------------------------------------------------------------------------------
@@ -164,8 +211,6 @@ def dac_deck(header, netlist):
         f"bg2n   g2n   vcm v = -({drive})",
         "xrsp   out2p qp 0 sky130_fd_pr__res_high_po w=1 l=11.2",
         "xrsn   out2n qn 0 sky130_fd_pr__res_high_po w=1 l=11.2",
-        "cqp    qp 0 0.22p",
-        "cqn    qn 0 0.22p",
         "vep    ep    vcm 0",
         "ven    en    vcm 0",
     ]
@@ -280,53 +325,92 @@ def passive_figures(steps):
 
 
 # ------------------------------------------------------------------------------
-# Amplifier gain, bandwidth and input noise
+# Amplifier gain, bandwidth and input noise, Rs node and series switch
 # ------------------------------------------------------------------------------
-# Each integrator gets a resistor across its capacitor for a DC operating
-# point. Four of the DAC1 units are on and the input carries +1/7 of full
-# scale, so the DAC current that the resistor would carry is balanced. Both
-# inputs are driven from VCM, and the AC and noise input is the positive one
-# alone, which is the whole differential input. A floating input source held
-# by 1 GOhm lost its common mode to junction leakage at 125 C.
+# The loop filter as in the modulator: the first integrator drives the
+# second, which drives Rs into the real quantizer with seven ELD units on its
+# input. The clock is held low, so the comparators rest in precharge as
+# between decisions. Each integrator gets a resistor across its capacitor for
+# a DC operating point. Four of the DAC1 units are on and the input carries
+# +1/7 of full scale, so the DAC current that the resistor would carry is
+# balanced. Both inputs are driven from VCM, and the AC and noise input is
+# the positive one alone, which is the whole differential input. A floating
+# input source held by 1 GOhm lost its common mode to junction leakage at
+# 125 C. VCM comes from the quantizer's ladder, as in the modulator, and the
+# input common mode from its own source, as in the dc testbench.
+
+# One AC sweep of a point a decade gives every frequency read, so the
+# operating point of this large circuit is solved three times, not five.
+AC_POINTS = {"gain": (0, GAIN_HZ), "slope": (5, SLOPE_HZ), "quantizer": (7, QUANTIZER_HZ)}
+AC_SWEEP = f"ac dec 1 {GAIN_HZ:g} {QUANTIZER_HZ:g}"
+AC_VECTORS = {
+    "gain": ["mag(v(out1p,out1n))", "mag(v(vg1p,vg1n))", "mag(v(out2p,out2n))", "mag(v(vg2p,vg2n))"],
+    "slope": ["mag(v(out1p,out1n))", "mag(v(vg1p,vg1n))", "mag(v(out2p,out2n))", "mag(v(vg2p,vg2n))"],
+    "quantizer": ["real(v(out2p,out2n))", "imag(v(out2p,out2n))", "real(v(qp,qn))", "imag(v(qp,qn))",
+                  "real(v(xq.sip,xq.sin))", "imag(v(xq.sip,xq.sin))"],
+}
+AMPLIFIER_STEPS = {
+    "levels": ["v(out1p)", "v(out1n)", "v(out2p)", "v(out2n)", "v(vcm)"],
+    "ac": [f"{vector}[{index}]" for name, (index, _) in AC_POINTS.items() for vector in AC_VECTORS[name]]
+          + [f"real(frequency)[{index}]" for index, _ in AC_POINTS.values()],
+    "noise": ["inoise_total"],
+}
+
+
+def ac_points(steps):
+    """The AC sweep's values at each frequency read, as steps of their own.
+
+    Fails when a point of the sweep is not at the frequency it is read for.
+    """
+    sweep = steps["ac"]
+    points = {}
+    for name, (index, hertz) in AC_POINTS.items():
+        found = sweep[f"real(frequency)[{index}]"]
+        if abs(found - hertz) > 1e-6 * hertz:
+            raise BlockError(f"AC point {index} is at {found:g} Hz, not {hertz:g} Hz")
+        points[name] = {vector.lower(): sweep[f"{vector}[{index}]".lower()] for vector in AC_VECTORS[name]}
+    return {**steps, **points}
+
 
 def amplifier_deck(header, netlist):
-    lines = head("OTA gain, bandwidth and input noise in their integrators", header, netlist)
-    lines += SUPPLIES + [QUANTIZER_BIAS]
+    lines = head("loop filter gain, bandwidth, input noise and Rs node", header, netlist) + REFERENCES
     on = " ".join(["one"] * 4 + ["zero"] * 3)
     off = " ".join(["zero"] * 4 + ["one"] * 3)
+    pins = " ".join(["zero", "zero", "zero", "one"] * trim.COMPARATORS)
+    outputs = " ".join(f"cmp{k}" for k in range(trim.COMPARATORS))
     balance = FULL_SCALE_V / UNITS
     lines += [
         "vone   one   0 {vdd}",
         "vzero  zero  0 0",
-        f"vinp   inp   vcm dc {balance / 2:.9g} ac 1",
-        f"vinn   inn   vcm dc {-balance / 2:.9g}",
+        "vclk   clk   0 0",
+        "xclock clk clki clkib vdd 0 clock_buffer",
+        "vincm  incm  0 {(vrefp + vrefn) / 2}",
+        f"vinp   inp   incm dc {balance / 2:.9g} ac 1",
+        f"vinn   inn   incm dc {-balance / 2:.9g}",
         f"xint1  inp inn vg1p vg1n out1p out1n vcm ib1 {on} {off} {on} {off} vbp vbpc vbn vbnc vdd 0 integrator1",
         f"rf1p   vg1p  out1n {DC_FEEDBACK_OHM:g}",
         f"rf1n   vg1n  out1p {DC_FEEDBACK_OHM:g}",
-        "xr2lp  out1p l1p 0 sky130_fd_pr__res_high_po w=1 l=60",
-        "xr2ln  out1n l1n 0 sky130_fd_pr__res_high_po w=1 l=60",
-        "vl1p   l1p   vcm 0",
-        "vl1n   l1n   vcm 0",
-        "xint2  vcm vcm vg2p vg2n out2p out2n vcm ib2 vdd 0 integrator2",
+        "cwo1p  out1p 0 30f",
+        "cwo1n  out1n 0 30f",
+        "xint2  out1p out1n vg2p vg2n out2p out2n vcm ib2 vdd 0 integrator2",
         f"rf2p   vg2p  out2n {DC_FEEDBACK2_OHM:g}",
         f"rf2n   vg2n  out2p {DC_FEEDBACK2_OHM:g}",
         "xrsp   out2p qp 0 sky130_fd_pr__res_high_po w=1 l=11.2",
         "xrsn   out2n qn 0 sky130_fd_pr__res_high_po w=1 l=11.2",
-        "cqp    qp 0 0.22p",
-        "cqn    qn 0 0.22p",
-        "iinj2  vg2n vg2p dc 0 ac 1",
+        "cwqp   qp    0 20f",
+        "cwqn   qn    0 20f",
+        f"xq     qp qn vrefp vrefn vcm clki clkib zero zero {pins} ibq {outputs} vdd 0 quantizer",
+        "cwvcm  vcm   0 50f",
+    ]
+    lines += [f"xeld{k} {a} {b} {a} {b} qp qn vbpe vbpce vbne vbnce vdd 0 eld_unit"
+              for k, (a, b) in enumerate(zip(on.split(), off.split()))]
+    lines += [
         "",
         ".control", "set num_threads=1", "set numdgt=12",
-        "op", "echo step levels", "print v(out1p) v(out1n) v(out2p) v(out2n) v(vcm)",
-        f"ac lin 1 {GAIN_HZ:g} {GAIN_HZ:g}",
-        "echo step gain",
-        "print mag(v(out1p,out1n)) mag(v(vg1p,vg1n)) mag(v(out2p,out2n)) mag(v(vg2p,vg2n))",
-        f"ac lin 1 {SLOPE_HZ:g} {SLOPE_HZ:g}",
-        "echo step slope",
-        "print mag(v(out1p,out1n)) mag(v(vg1p,vg1n)) mag(v(out2p,out2n)) mag(v(vg2p,vg2n))",
+        "op", "echo step levels", f"print {' '.join(AMPLIFIER_STEPS['levels'])}",
+        AC_SWEEP, "echo step ac", f"print {' '.join(AMPLIFIER_STEPS['ac'])}",
         f"noise v(out1p,out1n) vinp dec 20 {NOISE_LOW_HZ:g} {BAND_HZ:g}",
-        "echo step noise",
-        "print inoise_total",
+        "echo step noise", "print inoise_total",
         ".endc", ".end",
     ]
     return "\n".join(lines) + "\n"
@@ -353,54 +437,19 @@ def amplifier_figures(steps):
     return values
 
 
-# ------------------------------------------------------------------------------
-# Rs node and series switch
-# ------------------------------------------------------------------------------
-# The clock is held low, so the comparators rest in precharge as between
-# decisions. Seven ELD units load the Rs nodes with their drains.
-
-def quantizer_deck(header, netlist):
-    lines = head("Rs node pole and series switch delay", header, netlist) + SUPPLIES
-    pins = " ".join(["zero", "zero", "zero", "one"] * trim.COMPARATORS)
-    outputs = " ".join(f"cmp{k}" for k in range(trim.COMPARATORS))
-    on = " ".join(["one"] * 4 + ["zero"] * 3)
-    off = " ".join(["zero"] * 4 + ["one"] * 3)
-    lines += [
-        ".option noinit gminsteps=5",
-        "vone   one   0 {vdd}",
-        "vzero  zero  0 0",
-        "vclk   clk   0 0",
-        "xclock clk clki clkib vdd 0 clock_buffer",
-        "vsp    sp    vcm dc 0 ac 0.5",
-        "vsn    vcm   sn  dc 0 ac 0.5",
-        "xrsp   sp    qp 0 sky130_fd_pr__res_high_po w=1 l=11.2",
-        "xrsn   sn    qn 0 sky130_fd_pr__res_high_po w=1 l=11.2",
-        "cwqp   qp    0 20f",
-        "cwqn   qn    0 20f",
-        f"xq     qp qn vrefp vrefn vcmq clki clkib zero zero {pins} ibq {outputs} vdd 0 quantizer",
-    ]
-    lines += [f"xeld{k} {a} {b} {a} {b} qp qn vbpe vbpce vbne vbnce vdd 0 eld_unit"
-              for k, (a, b) in enumerate(zip(on.split(), off.split()))]
-    lines += [
-        "",
-        ".control", "set num_threads=1", "set numdgt=12",
-        f"ac lin 1 {QUANTIZER_HZ:g} {QUANTIZER_HZ:g}",
-        "echo step quantizer",
-        "print real(v(qp,qn)) imag(v(qp,qn)) real(v(xq.sip,xq.sin)) imag(v(xq.sip,xq.sin))",
-        ".endc", ".end",
-    ]
-    return "\n".join(lines) + "\n"
-
-
 def quantizer_figures(steps, rs_ohm):
-    """Capacitance at the Rs node and the delay through the series switch."""
+    """Capacitance at the Rs node and the delay through the series switch.
+
+    OTA2 drives Rs, so the node's response is taken against OTA2's output.
+    """
     step = steps["quantizer"]
+    drive = complex(step["real(v(out2p,out2n))"], step["imag(v(out2p,out2n))"])
     node = complex(step["real(v(qp,qn))"], step["imag(v(qp,qn))"])
     inner = complex(step["real(v(xq.sip,xq.sin))"], step["imag(v(xq.sip,xq.sin))"])
-    if abs(node) == 0 or abs(inner) == 0:
-        raise BlockError("no signal at the Rs node or behind the switch")
+    if abs(drive) == 0 or abs(node) == 0 or abs(inner) == 0:
+        raise BlockError("no signal at OTA2's output, the Rs node or behind the switch")
     omega = 2 * math.pi * QUANTIZER_HZ
-    capacitance = (1 / node).imag / (omega * rs_ohm)
+    capacitance = (drive / node).imag / (omega * rs_ohm)
     delay = -np.angle(inner / node) / omega
     if capacitance <= 0 or delay < 0:
         raise BlockError(f"Rs node reads {capacitance:.3g} F and {delay:.3g} s, not a lag")
@@ -454,12 +503,12 @@ def driver_delay_s(table, vdd):
 def decision_delay_s(time, clock, outputs, vdd):
     """Worst time from a rising clock edge to an output change after it."""
     time = np.asarray(time, dtype=float)
-    edges = trim_crossings(time, np.asarray(clock, dtype=float), vdd / 2, +1)
+    edges = waveform.crossings(time, np.asarray(clock, dtype=float), vdd / 2, +1)
     if len(edges) == 0:
         raise BlockError("the clock never rises")
     worst = None
     for output in outputs:
-        for change in trim_crossings(time, np.asarray(output, dtype=float), vdd / 2, 0):
+        for change in waveform.crossings(time, np.asarray(output, dtype=float), vdd / 2, 0):
             before = edges[edges < change]
             if len(before) == 0:
                 continue
@@ -470,62 +519,23 @@ def decision_delay_s(time, clock, outputs, vdd):
     return float(worst)
 
 
-def trim_crossings(time, values, level, direction):
-    above = values > level
-    index = np.nonzero(above[1:] != above[:-1])[0]
-    if direction > 0:
-        index = index[above[index + 1]]
-    v0, v1 = values[index], values[index + 1]
-    t0, t1 = time[index], time[index + 1]
-    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
-
-
-class Session(trim.Ngspice):
-    def vector(self, name):
-        info = self.library.ngGet_Vec_Info(name.encode())
-        if not info or info.contents.length < 2 or not info.contents.real:
-            raise BlockError(f"ngspice: no vector {name}")
-        return np.ctypeslib.as_array(info.contents.real, shape=(info.contents.length,)).copy()
-
-
 def trimmed_offsets(folder, header, netlist, vdd, temp):
     """Codes found as the controller finds them, then offsets at the run's supply and temperature."""
-    text = trim.deck(header, netlist)
-    saved = " ".join(f"v(cmp{k})" for k in range(trim.COMPARATORS))
-    if f".save {saved}" not in text:
-        raise BlockError("the trim deck saves other vectors than expected")
-    text = text.replace(f".save {saved}", f".save v(clk) {saved}")
     path = os.path.join(folder, "trim.cir")
     with open(path, "w") as handle:
-        handle.write(text)
+        handle.write(trim.deck(header, netlist, extra_saves=("v(clk)",)))
     here = os.getcwd()
     os.chdir(folder)
     try:
-        spice = Session(os.path.join(folder, "trim.log"))
+        spice = trim.Ngspice(os.path.join(folder, "trim.log"))
         spice.command(f"source {path}")
-        bench = trim.Bench(spice)
-        centres = trim.thresholds()
-        bench.test(True)
-        bench.half(True)
-        bench.input(0.0)
-
-        def decide_code(codes):
-            bench.codes(codes)
-            return bench.decide()
-
-        found = trim.code_search(decide_code)
-        codes = trim.held_codes(found)
-        bench.move(vdd, temp)
-        bench.test(False)
-        bench.half(False)
-        bench.codes(codes)
-        points = trim.measure(bench, centres, OFFSET_RESOLUTION_V, centres, trim.TRIMMED_SPAN_V)
+        found, codes, points = trim.trimmed_points(trim.Bench(spice), vdd, temp, OFFSET_RESOLUTION_V)
         outputs = [spice.vector(f"v(cmp{k})") for k in range(trim.COMPARATORS)]
         delay = decision_delay_s(spice.vector("time"), spice.vector("v(clk)"), outputs, vdd)
     finally:
         os.chdir(here)
     return {
-        "offset_v": [float(value) for value in points - centres],
+        "offset_v": [float(value) for value in points - trim.thresholds()],
         "trim_codes": [int(code) for code in codes],
         "flagged": [int(flag) for flag in trim.flagged(found)],
         "decision_delay_s": delay,
@@ -568,12 +578,10 @@ def parameters(run, with_trim=True):
     passives = passive_figures(printed_steps(
         run_ngspice(folder, "passives", passives_deck(header)),
         {"resistors": ["i(vr2)", "i(vrs)"], "capacitors": ["imag(i(vc1))", "imag(i(vc2))"]}))
-    amplifiers = amplifier_figures(printed_steps(
-        run_ngspice(folder, "amplifiers", amplifier_deck(header, netlist)),
-        {"levels": [], "gain": [], "slope": [], "noise": ["inoise_total"]}))
-    node = quantizer_figures(printed_steps(
-        run_ngspice(folder, "quantizer", quantizer_deck(header, netlist)), {"quantizer": []}),
-        passives["rs_ohm"])
+    steps = ac_points(printed_steps(run_ngspice(folder, "amplifiers", amplifier_deck(header, netlist)),
+                                    AMPLIFIER_STEPS))
+    amplifiers = amplifier_figures(steps)
+    node = quantizer_figures(steps, passives["rs_ohm"])
     run_ngspice(folder, "driver", driver_deck(header, netlist))
     try:
         driver = driver_delay_s(waveform.load(folder, "driver.dat"), run["vdd"])

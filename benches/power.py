@@ -7,9 +7,8 @@ import os
 import re
 import sys
 
-import numpy as np
-
 import blocks
+import dc_post
 import waveform
 
 MODULATOR = os.path.join(blocks.CELLS, "modulator.spice")
@@ -23,7 +22,7 @@ BLOCKS = (                      # instance name prefix, block
     ("XD2U", "dac2"),
     ("XELD", "eld_dac"),
 )
-PERIOD_S = 25e-9
+PERIOD_S = blocks.PERIOD_S
 FIRST_EDGE_S = 0.1e-6
 WINDOW_CYCLES = (20, 40)        # power window, after the loop has left any rail
 DC_INPUT = 0.25
@@ -88,26 +87,8 @@ def deck(header, netlist, text):
         *(f".include {os.path.join(blocks.CELLS, name)}.spice"
           for name in ("integrator2", "quantizer", "dac_driver")),
         "",
-        "vdd       vdd     0 {vdd}",
-        "vrefp_src vrefp_s 0 {vrefp}",
-        "rrefp     vrefp_s VREFP 10",
-        "crefp     VREFP   0 100p",
-        "vrefn_src vrefn_s 0 {vrefn}",
-        "rrefn     vrefn_s VREFN 10",
-        "crefn     VREFN   0 100p",
-        *ammeters,
-        f"vinp inp_s 0 {0.9 + DC_INPUT / 2:.6g}",
-        "rinp inp_s INP 100",
-        f"vinn inn_s 0 {0.9 - DC_INPUT / 2:.6g}",
-        "rinn inn_s INN 100",
-        f"vclk clk_s 0 pulse(0 {{vdd}} {FIRST_EDGE_S:.6g} 0.2n 0.2n 12.3n {PERIOD_S:.6g})",
-        "rclk clk_s CLK 50",
-        "vone one_s 0 {vdd}",
-        "rone one_s one 1k",
-        "vzero zero 0 0",
-        "rtest zero TEST 1k",
-        "rhalf zero HALF 1k",
-        "",
+        *blocks.modulator_sources(f"{blocks.COMMON_MODE_V + DC_INPUT / 2:.6g}",
+                                  f"{blocks.COMMON_MODE_V - DC_INPUT / 2:.6g}", FIRST_EDGE_S, ammeters),
         body,
         "",
         ".option klu",
@@ -135,9 +116,7 @@ def block_power_mw(table, used, start, stop):
         raise waveform.BenchError("power window lies outside the simulated time")
 
     def mean(values):
-        inside = (time > start) & (time < stop)
-        grid = np.concatenate(([start], time[inside], [stop]))
-        return float(np.trapezoid(np.interp(grid, time, values), grid) / (stop - start))
+        return float(dc_post.window_mean(time, values, start, stop))
 
     supply = waveform.column(table, "v(vdd)")
     power = {block: 1e3 * mean(supply * waveform.column(table, f"i(vam_{block})")) for block in used}

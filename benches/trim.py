@@ -168,7 +168,7 @@ def trim_pin(comparator, bit):
     return CODE_BITS * comparator + bit
 
 
-def deck(header, netlist, quantizer=QUANTIZER):
+def deck(header, netlist, quantizer=QUANTIZER, extra_saves=()):
     pins = " ".join(f"trim{n}" for n in range(CODE_BITS * COMPARATORS))
     outputs = " ".join(f"cmp{k}" for k in range(COMPARATORS))
     lines = [
@@ -186,7 +186,7 @@ def deck(header, netlist, quantizer=QUANTIZER):
         ".option noinit reltol=3e-4 gminsteps=5",
         f".include {netlist}",
         f".include {quantizer}",
-        f".save {' '.join(f'v({name})' for name in outputs.split())}",
+        f".save {' '.join([*extra_saves, *(f'v({name})' for name in outputs.split())])}",
         "",
         "* supplies and reference, 1 Ohm of wiring each",
         "vdd    vdd_s   0 {vdd}",
@@ -300,6 +300,13 @@ class Ngspice:
         if failed or self.faults:
             raise RuntimeError(f"ngspice: {text}: {'; '.join(self.faults) or 'command failed'}")
 
+    def vector(self, name):
+        """The whole of a vector of the current plot."""
+        info = self.library.ngGet_Vec_Info(name.encode())
+        if not info or info.contents.length < 2 or not info.contents.real:
+            raise RuntimeError(f"ngspice: no vector {name}")
+        return np.ctypeslib.as_array(info.contents.real, shape=(info.contents.length,)).copy()
+
     def last_values(self, names):
         values = []
         for name in names:
@@ -410,6 +417,31 @@ def measure(bench, centres, resolution, guesses=None, span=None, order=None):
     return points
 
 
+def trimmed_points(bench, vdd, temp, resolution=TRIMMED_RESOLUTION_V):
+    """Codes found as the controller finds them, in TEST at 27 C and 1.8 V,
+    then each switching point with those codes held at vdd and temp.
+
+    Returns the codes found, the codes held and the switching points.
+    """
+    bench.test(True)
+    bench.half(True)
+    bench.input(0.0)
+
+    def decide_code(codes):
+        bench.codes(codes)
+        return bench.decide()
+
+    found = code_search(decide_code)
+    codes = held_codes(found)
+
+    bench.move(vdd, temp)
+    bench.test(False)
+    bench.half(False)
+    bench.codes(codes)
+    centres = thresholds()
+    return found, codes, measure(bench, centres, resolution, centres, TRIMMED_SPAN_V)
+
+
 def untrimmed_guesses(found, centres, bits=CODE_BITS):
     """Untrimmed switching points that the codes found at 27 C imply."""
     found = np.asarray(found)
@@ -457,24 +489,8 @@ def main(arguments):
     bench = Bench(spice)
     centres = thresholds()
 
-    # code search in TEST at 27 C and 1.8 V
-    bench.test(True)
-    bench.half(True)
-    bench.input(0.0)
-
-    def decide_code(codes):
-        bench.codes(codes)
-        return bench.decide()
-
-    found = code_search(decide_code)
-    codes = held_codes(found)
-
-    # trimmed switching points at the run's own supply and temperature
-    bench.move(vdd, temp)
-    bench.test(False)
-    bench.half(False)
-    bench.codes(codes)
-    trimmed = measure(bench, centres, TRIMMED_RESOLUTION_V, centres, TRIMMED_SPAN_V)
+    # code search at 27 C and 1.8 V, switching points at the run's own supply and temperature
+    found, _, trimmed = trimmed_points(bench, vdd, temp)
 
     # untrimmed switching points, from the last threshold down
     # They cost as much as the trimmed ones and no row judges them, so only the

@@ -28,7 +28,7 @@ module modulator_loop (
     real        noise_v, out1_mean, out2_mean, node_v, node_mean, latch_v;
     real        idac1, idac2, ield;
     logic       int1_done, int2_done, node_done, step_done;
-    logic [6:0] cmp, cmp_settled;
+    logic [6:0] cmp;
 
     // -------------------------------------------------------------------------
     // Loop filter
@@ -57,19 +57,11 @@ module modulator_loop (
     // -------------------------------------------------------------------------
     // The offsets left after trim are set directly, so every trim code is 7
     // with HALF, which adds nothing.
-    quantizer #(.DECISION_DELAY_NS(0.0)) flash (
+    quantizer flash (
         .vin(latch_v), .clk(clk), .test(test), .half(1'b1), .trim({7{4'd7}}), .cmp(cmp));
 
-    // The quantizer takes its delay as a parameter, fixed at compile time, so
-    // it is held at zero there and the delay read at run time is added here.
-    real decision_delay_ns = 1.3;
-
-    initial cmp_settled = '0;
-
-    always @(cmp) cmp_settled <= #(decision_delay_ns) cmp;
-
     dac_driver driver (
-        .cmp(cmp_settled), .clk(clk), .test(test), .strobe(strobe), .dout(dout));
+        .cmp(cmp), .clk(clk), .test(test), .strobe(strobe), .dout(dout));
 
     current_dac dac1    (.code(dout), .current_a(idac1));
     current_dac dac2    (.code(dout), .current_a(idac2));
@@ -105,7 +97,7 @@ module modulator_loop (
         integrator2.set_steps(span_ns[WHOLE] * 1.0e-9, span_ns[FIRST] * 1.0e-9, span_ns[SECOND] * 1.0e-9);
         quantizer_node.set_steps(span_ns[WHOLE] * 1.0e-9, span_ns[FIRST] * 1.0e-9, span_ns[SECOND] * 1.0e-9);
         input_switch.set_steps(span_ns[WHOLE] * 1.0e-9, span_ns[FIRST] * 1.0e-9, span_ns[SECOND] * 1.0e-9);
-        decision_delay_ns = decision_delay_s * 1.0e9;
+        flash.set_decision_delay(decision_delay_s * 1.0e9);
     endtask
 
     // One step: the source and the noise take their values for it as it

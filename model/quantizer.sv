@@ -17,8 +17,10 @@ module quantizer #(
     output logic [6:0]  cmp
 );
 
-    // untrimmed offsets, written by the loop or the bench through set_offset
+    // untrimmed offsets and the decision delay, written by the loop or the
+    // bench through set_offset and set_decision_delay
     real offset_v [0:6];
+    real decision_delay_ns = DECISION_DELAY_NS;
 
     initial begin
         for (int k = 0; k < 7; k++) offset_v[k] = 0.0;
@@ -27,6 +29,10 @@ module quantizer #(
 
     task automatic set_offset(input int k, input real volts);
         offset_v[k] = volts;
+    endtask
+
+    task automatic set_decision_delay(input real nanoseconds);
+        decision_delay_ns = nanoseconds;
     endtask
 
     function automatic real threshold_v(input int k);
@@ -42,8 +48,8 @@ module quantizer #(
     always @(posedge clk)
         for (int k = 0; k < 7; k++)
             if (test)
-                cmp[k] <= #(DECISION_DELAY_NS) (trim_v(k) > offset_v[k]);
+                cmp[k] <= #(decision_delay_ns) (trim_v(k) > offset_v[k]);
             else
-                cmp[k] <= #(DECISION_DELAY_NS) (vin > threshold_v(k) + offset_v[k] - trim_v(k));
+                cmp[k] <= #(decision_delay_ns) (vin > threshold_v(k) + offset_v[k] - trim_v(k));
 
 endmodule

@@ -62,4 +62,4 @@ def test_windows_hold_128_codes_each_after_settling():
     assert second > step
     times = agree.sample_times(first)
     assert len(times) == 128
-    assert times[1] - times[0] == pytest.approx(25e-9)
+    assert times[1] - times[0] == pytest.approx(25e-9, rel=1e-6, abs=0)

@@ -84,13 +84,13 @@ def test_dac_units_are_the_mean_of_source_and_sink():
     sinks = [3.54e-6, 3.48e-6, 3.50e-6, 3.56e-6, 3.51e-6, 3.53e-6, 3.47e-6]
     figures = blocks.dac_figures(dac_steps(sources, sinks))
     expected = [(a + b) / 2 for a, b in zip(sources, sinks)]
-    assert np.allclose(figures["dac1_unit_a"], expected, rtol=1e-9)
-    assert np.allclose(figures["eld_unit_a"], expected, rtol=1e-9)
+    assert np.allclose(figures["dac1_unit_a"], expected, rtol=1e-9, atol=0)
+    assert np.allclose(figures["eld_unit_a"], expected, rtol=1e-9, atol=0)
 
 
 def test_rin_from_the_input_step():
     figures = blocks.dac_figures(dac_steps([3.5e-6] * 7, [3.5e-6] * 7, rin=21e3))
-    assert figures["rin_ohm"] == pytest.approx(21e3, rel=1e-9)
+    assert figures["rin_ohm"] == pytest.approx(21e3, rel=1e-9, abs=0)
 
 
 def test_swing_is_the_smallest_excursion_in_either_order():
@@ -118,8 +118,8 @@ def test_passives_from_current():
     figures = blocks.passive_figures(steps)
     assert figures["r2_ohm"] == pytest.approx(20e3)
     assert figures["rs_ohm"] == pytest.approx(4e3)
-    assert figures["c1_f"] == pytest.approx(4.2e-12)
-    assert figures["c2_f"] == pytest.approx(1.55e-12)
+    assert figures["c1_f"] == pytest.approx(4.2e-12, rel=1e-6, abs=0)
+    assert figures["c2_f"] == pytest.approx(1.55e-12, rel=1e-6, abs=0)
 
 
 def amplifier_steps(gain1=2000.0, gbw1=1.2e8, noise=3e-8, out1p=0.95):
@@ -140,7 +140,7 @@ def test_amplifier_gain_bandwidth_and_noise():
     assert figures["ota1"]["ugbw_hz"] == pytest.approx(1.2e8)
     assert figures["ota2"]["dc_gain"] == pytest.approx(500.0)
     assert figures["ota2"]["ugbw_hz"] == pytest.approx(80.0 * blocks.SLOPE_HZ)
-    assert figures["noise_v_rthz"] == pytest.approx(3e-8)
+    assert figures["noise_v_rthz"] == pytest.approx(3e-8, rel=1e-6, abs=0)
 
 
 def test_amplifier_deck_fails_near_a_rail():
@@ -148,18 +148,27 @@ def test_amplifier_deck_fails_near_a_rail():
         blocks.amplifier_figures(amplifier_steps(out1p=1.5))
 
 
-def node_steps(capacitance, delay, rs=4e3):
+def node_steps(capacitance, delay, rs=4e3, drive=3.0 * np.exp(-0.7j)):
+    """OTA2's output drive, the Rs node behind Rs and the switch output behind a delay."""
     omega = 2 * math.pi * blocks.QUANTIZER_HZ
-    node = 1 / (1 + 1j * omega * rs * capacitance)
+    node = drive / (1 + 1j * omega * rs * capacitance)
     inner = node * np.exp(-1j * omega * delay)
-    return {"quantizer": {"real(v(qp,qn))": node.real, "imag(v(qp,qn))": node.imag,
+    return {"quantizer": {"real(v(out2p,out2n))": drive.real, "imag(v(out2p,out2n))": drive.imag,
+                          "real(v(qp,qn))": node.real, "imag(v(qp,qn))": node.imag,
                           "real(v(xq.sip,xq.sin))": inner.real, "imag(v(xq.sip,xq.sin))": inner.imag}}
 
 
 def test_rs_node_capacitance_and_switch_delay():
     figures = blocks.quantizer_figures(node_steps(0.5e-12, 0.1e-9), 4e3)
-    assert figures["cq_f"] == pytest.approx(0.5e-12, rel=1e-6)
-    assert figures["input_delay_s"] == pytest.approx(0.1e-9, rel=1e-6)
+    assert figures["cq_f"] == pytest.approx(0.5e-12, rel=1e-6, abs=0)
+    assert figures["input_delay_s"] == pytest.approx(0.1e-9, rel=1e-6, abs=0)
+
+
+def test_rs_node_is_read_against_the_ota_output():
+    steps = node_steps(1.0e-12, 0.2e-9, drive=complex(1.0, 0.0))
+    assert blocks.quantizer_figures(steps, 4e3)["cq_f"] == pytest.approx(1.0e-12, rel=1e-6, abs=0)
+    steps["quantizer"]["real(v(out2p,out2n))"] = 2.0
+    assert blocks.quantizer_figures(steps, 4e3)["cq_f"] != pytest.approx(1.0e-12, rel=0.1, abs=0)
 
 
 def test_a_lead_behind_the_switch_fails():
@@ -228,3 +237,25 @@ def test_dac_sweep_with_a_missing_point_fails():
         table[vector] = np.zeros(len(blocks.DAC_STEPS) - 1)
     with pytest.raises(blocks.BlockError):
         blocks.dac_steps(table)
+
+
+def test_ac_points_split_the_sweep_by_frequency():
+    sweep = {}
+    for name, (index, hertz) in blocks.AC_POINTS.items():
+        sweep[f"real(frequency)[{index}]"] = hertz
+        for number, vector in enumerate(blocks.AC_VECTORS[name]):
+            sweep[f"{vector}[{index}]".lower()] = 10.0 * index + number
+    steps = blocks.ac_points({"ac": sweep})
+    assert steps["gain"]["mag(v(vg1p,vg1n))"] == 1.0
+    assert steps["slope"]["mag(v(out2p,out2n))"] == 52.0
+    assert steps["quantizer"]["imag(v(qp,qn))"] == 73.0
+
+
+def test_ac_points_fail_off_their_frequency():
+    sweep = {}
+    for name, (index, hertz) in blocks.AC_POINTS.items():
+        sweep[f"real(frequency)[{index}]"] = hertz * (2.0 if name == "slope" else 1.0)
+        for vector in blocks.AC_VECTORS[name]:
+            sweep[f"{vector}[{index}]".lower()] = 1.0
+    with pytest.raises(blocks.BlockError):
+        blocks.ac_points({"ac": sweep})
