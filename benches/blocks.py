@@ -331,9 +331,11 @@ def passive_figures(steps):
 # second, which drives Rs into the real quantizer with seven ELD units on its
 # input. The clock is held low, so the comparators rest in precharge as
 # between decisions. Each integrator gets a resistor across its capacitor for
-# a DC operating point. Four of the DAC1 units are on and the input carries
-# +1/7 of full scale, so the DAC current that the resistor would carry is
-# balanced. Both inputs are driven from VCM, and the AC and noise input is
+# a DC operating point. DAC1 units 0 to 3 are on and 4 to 6 off, and the
+# input carries the voltage that balances their net current through Rin, as
+# measured in the DAC testbench of the same run. With the nominal +1/7 of full
+# scale, one DAC1 unit 5% short (a planted fault) left 170 nA for the 1 MOhm
+# and railed the second integrator. Both inputs are driven from VCM, and the AC and noise input is
 # the positive one alone, which is the whole differential input. A floating
 # input source held by 1 GOhm lost its common mode to junction leakage at
 # 125 C. VCM comes from the quantizer's ladder, as in the modulator, and the
@@ -372,13 +374,20 @@ def ac_points(steps):
     return {**steps, **points}
 
 
-def amplifier_deck(header, netlist):
+def balance_v(dac1_unit_a, rin_ohm):
+    """Differential input that carries the net current of DAC1 units 0 to 3 on and 4 to 6 off."""
+    units = list(dac1_unit_a)
+    if len(units) != UNITS or rin_ohm <= 0:
+        raise BlockError("the balance needs seven DAC1 unit currents and Rin")
+    return 2 * rin_ohm * (sum(units[:4]) - sum(units[4:]))
+
+
+def amplifier_deck(header, netlist, balance):
     lines = head("loop filter gain, bandwidth, input noise and Rs node", header, netlist) + REFERENCES
     on = " ".join(["one"] * 4 + ["zero"] * 3)
     off = " ".join(["zero"] * 4 + ["one"] * 3)
     pins = " ".join(["zero", "zero", "zero", "one"] * trim.COMPARATORS)
     outputs = " ".join(f"cmp{k}" for k in range(trim.COMPARATORS))
-    balance = FULL_SCALE_V / UNITS
     lines += [
         "vone   one   0 {vdd}",
         "vzero  zero  0 0",
@@ -578,7 +587,8 @@ def parameters(run, with_trim=True):
     passives = passive_figures(printed_steps(
         run_ngspice(folder, "passives", passives_deck(header)),
         {"resistors": ["i(vr2)", "i(vrs)"], "capacitors": ["imag(i(vc1))", "imag(i(vc2))"]}))
-    steps = ac_points(printed_steps(run_ngspice(folder, "amplifiers", amplifier_deck(header, netlist)),
+    balance = balance_v(dacs["dac1_unit_a"], dacs["rin_ohm"])
+    steps = ac_points(printed_steps(run_ngspice(folder, "amplifiers", amplifier_deck(header, netlist, balance)),
                                     AMPLIFIER_STEPS))
     amplifiers = amplifier_figures(steps)
     node = quantizer_figures(steps, passives["rs_ohm"])

@@ -259,3 +259,17 @@ def test_ac_points_fail_off_their_frequency():
             sweep[f"{vector}[{index}]".lower()] = 1.0
     with pytest.raises(blocks.BlockError):
         blocks.ac_points({"ac": sweep})
+
+
+def test_balance_carries_the_net_current_of_the_units_on():
+    units = [3.5e-6, 3.5e-6, 3.5e-6, 3.3e-6, 3.5e-6, 3.5e-6, 3.5e-6]
+    assert blocks.balance_v(units, 20e3) == pytest.approx(2 * 20e3 * 3.3e-6, rel=1e-9, abs=0)
+    units = [3.3e-6, 3.5e-6, 3.5e-6, 3.5e-6, 3.5e-6, 3.5e-6, 3.7e-6]
+    assert blocks.balance_v(units, 20e3) == pytest.approx(2 * 20e3 * 3.1e-6, rel=1e-9, abs=0)
+
+
+def test_balance_fails_without_seven_units():
+    with pytest.raises(blocks.BlockError):
+        blocks.balance_v([3.5e-6] * 6, 20e3)
+    with pytest.raises(blocks.BlockError):
+        blocks.balance_v([3.5e-6] * 7, 0.0)
