@@ -44,7 +44,7 @@ Rin, so full scale tracks the input resistors.
 ## 2. Results
 
 The table below gives every figure of the specification's rows, from the
-`signoff run` of the clean-clone `.ci/run` of 2026-12-20 at commit b34e2a5,
+`signoff run` of the clean-clone `.ci/run` of 2026-12-20 at commit 6473be6,
 at the five locked corners (tt; ss_cold and ss_hot at
 1.62 V; ff_cold and ff_hot at 1.98 V; -40 C and 125 C). Each is the worst over
 those corners unless a corner is named. The view column says what was
@@ -70,8 +70,8 @@ extracted for capacitance, with the other blocks as schematic.
 | comparator_offset | worst offset after trim, 8 seeds, tt, ss_cold, ff_hot, every supply and temperature | 12 mV | 6.5 mV (ff_hot, 125 C, 1.62 V) | schematic | yes |
 | comparator_offset_stretch | the same, stretch row | 8 mV | 6.5 mV | schematic | yes |
 | dac1_unit_sigma | DAC1 unit current sigma, 50 seeds, tt | 0.15% | 0.069% | schematic | yes |
-| model_sndr | model peak SNDR over 625 kHz, 2 seeds a corner | 64 dB min | 67.3 dB (ss_cold, seed 1) | model | yes |
-| model_dr_stretch | model dynamic range, stretch row | 72 dB min | 74.5 dB (ss_hot, seed 1) | model | yes |
+| model_sndr | model peak SNDR over 625 kHz, 2 seeds a corner | 64 dB min | 67.2 dB (ss_hot, seed 1) | model | yes |
+| model_dr_stretch | model dynamic range, stretch row | 72 dB min | 74.7 dB (ss_hot, seed 1) | model | yes |
 | model_agreement | model against transistors at -1/2 and +1/2 of FS | 1% of FS | 0.16% (ss_cold and ss_hot) | model and extracted | yes |
 | logic_bench, logic_bench_checks | controller testbench failures, items compared | 0; 20 min | 0 of 323 | RTL, Icarus | yes |
 | logic_reset, logic_reset_outputs | output bits X or Z after reset, bits examined | 0; 10 min | 0 of 35 | RTL, Icarus | yes |
@@ -121,7 +121,8 @@ Every run is within 1% of full scale, and the table below lists them.
 | 4 | -0.2545 | 0.45% | 0.2478 | 0.22% |
 
 The recorded model runs (`make model` of 2026-12-20 at commit b34e2a5, block
-parameters at tt without mismatch) give a peak SNDR of 73.7 dB at -1 dBFS and
+parameters at tt without mismatch, from the amplifier testbench of that
+commit, which loaded the OTAs with estimates of their next stages) give a peak SNDR of 73.7 dB at -1 dBFS and
 73.6 dB of dynamic range. The loop recovers 17 cycles after TEST falls with
 both integrators railed and 11 cycles after a +1 dBFS burst, against 128.
 Scaling RC from 0.8 to 1.4 of nominal keeps the peak SNDR between 70.1 dB and
@@ -207,10 +208,10 @@ the recorded model sweep at 0.7 of nominal RC, the CI budget below, and the
 comparator's memory of a large input step (design review R19).
 
 CI runs every bench at every corner that its rows name. The clean-clone
-`.ci/run` of 2026-12-20 at commit b34e2a5, with an empty HOME, passed in 43.7
-minutes of wall time on this machine's 8 cores and used 280 CPU minutes (the
+`.ci/run` of 2026-12-20 at commit 6473be6, with an empty HOME, passed in 45.0
+minutes of wall time on this machine's 8 cores and used 283 CPU minutes (the
 user and system time of every process that it waited for). The spec check of
-the modulator took 35.5 minutes and its three planted faults 7.7 minutes
+the modulator took 35.6 minutes and its three planted faults 8.7 minutes
 after it, most of that the ten model runs of the narrow DAC1 source. The
 table below gives the time of each run in that CI run, from its run folder,
 with one run on each core. The trim, model and agree testbenches print their
@@ -218,21 +219,24 @@ own CPU time. The budget column is the plan's.
 
 | Bench | Runs | Time a run | Total | Budget a run |
 |---|---|---|---|---|
-| trim (the real quantizer, code search and one bisection a comparator) | 96 | 40 to 73 s of CPU | 90.8 min | 30 s |
-| dc (whole modulator from its operating point, 4.35 us, extracted first integrator) | 10 | 292 to 367 s | 54.8 min | 7 min |
-| agree (whole modulator over 7.3 us, block simulations, model) | 5 | 515 to 601 s of CPU | 46.1 min | 8 min |
-| startup (bias, both integrators, quantizer, 22 DAC units, 12.5 us) | 5 | 344 to 390 s | 31.5 min | |
-| model (block simulations, then the model on five sines) | 10 | 114 to 153 s of CPU | 22.5 min | 2 min |
-| flow (controller through the OpenROAD flow, one core) | 1 | 320 s | 5.3 min | |
-| qswitch, isolation, ota1, ota2, bias | 25 | 1 to 48 s | 10.1 min | |
-| dac_unit | 50 | 0.7 to 1.8 s | 1.1 min | |
-| controller, reset | 2 | 0.4 s | | |
-| planted faults (ten model runs, five ota1 runs, one controller run) | 16 | | about 16 min | |
+| trim (the real quantizer, code search and one bisection a comparator) | 96 | 44 to 80 s of CPU | 96.3 min | 30 s |
+| dc (whole modulator from its operating point, 4.35 us, extracted first integrator) | 10 | 272 to 371 s | 52.8 min | 7 min |
+| agree (whole modulator over 7.3 us, block simulations, model) | 5 | 465 to 571 s of CPU | 44.6 min | 8 min |
+| startup (bias, both integrators, quantizer, 22 DAC units, 12.5 us) | 5 | 379 to 418 s | 33.7 min | |
+| model (block simulations, then the model on five sines) | 10 | 98 to 144 s of CPU | 20.5 min | 2 min |
+| flow (controller through the OpenROAD flow, one core) | 1 | 296 s | 4.9 min | |
+| qswitch, isolation, ota1, ota2, bias | 25 | 2 to 51 s | 10.0 min | |
+| dac_unit | 50 | 0.7 to 1.5 s | 0.9 min | |
+| controller, reset | 2 | 0.3 s | | |
+| planted faults (ten model runs, five ota1 runs, one controller run) | 16 | | about 18 min | |
 | integrator1 configuration (DRC, LVS, extraction, ota1 and its fault) | 1 | about 40 s | 1 min | |
 
 CI misses its budget of 210 CPU minutes and 30 minutes on 8 cores, and on 2
 cores it would take about 140 minutes, against the 120-minute limit of a CI
-run. The trim, dc, agree and model runs are over their budgets. The budget
+run. The trim, agree, model and startup runs are over their budgets. The
+clean-clone CI of commit b34e2a5 an hour earlier, before the amplifier
+testbench of the model took its real loads, took 43.7 minutes and 280 CPU
+minutes. The budget
 stands in `signoff/pending` with its figures. Three attempts were made before
 the model and the controller were added, and are recorded below. The best of
 them, the CI run of commit 4f2df3e, took 27.0 minutes and 207 CPU minutes

@@ -127,7 +127,7 @@ integrators within 17 cycles in the model (section 10), against 128.
 ## 5. Performance
 
 Every figure below comes from the `signoff run` of the clean-clone `.ci/run`
-of 2026-12-20 at commit b34e2a5, at the five corners of section 3, unless a
+of 2026-12-20 at commit 6473be6, at the five corners of section 3, unless a
 row names another run. Each is the worst over those corners, and the corner
 is named. The view column says what was simulated. Extracted means the first
 integrator's layout extracted for capacitance with every other block as its
@@ -153,8 +153,8 @@ netlist at the same corner and seed.
 | comparator_offset | offset after trim, 8 seeds, tt, ss_cold, ff_hot, 1.62 V and 1.98 V, -40 C and 125 C | 12 mV | 6.5 mV (ff_hot, 125 C, 1.62 V) | schematic |
 | comparator_offset_stretch | the same, stretch | 8 mV | 6.5 mV | schematic |
 | dac1_unit_sigma | DAC1 unit current sigma, 50 seeds, tt | 0.15% | 0.069% | schematic |
-| model_sndr | peak SNDR over 625 kHz, 2 seeds a corner | 64 dB min | 67.3 dB (ss_cold, seed 1) | model |
-| model_dr_stretch | dynamic range over 625 kHz, stretch | 72 dB min | 74.5 dB (ss_hot, seed 1) | model |
+| model_sndr | peak SNDR over 625 kHz, 2 seeds a corner | 64 dB min | 67.2 dB (ss_hot, seed 1) | model |
+| model_dr_stretch | dynamic range over 625 kHz, stretch | 72 dB min | 74.7 dB (ss_hot, seed 1) | model |
 | model_agreement | model against transistors, DC inputs of -1/2 and +1/2 of FS | 1% of FS | 0.16% (ss_cold, ss_hot) | model and extracted |
 | logic_bench | failures of the controller's self-checking testbench | 0 | 0 | RTL, Icarus |
 | logic_bench_checks | items compared by that testbench | 20 min | 323 | RTL, Icarus |
@@ -177,11 +177,11 @@ the triangular-weighted mean codes of the transistors and the model.
 
 | Corner | Peak SNDR | Peak at | DR | OTA1 swing | OTA2 swing | Transistors at -1/2, +1/2 | Model at -1/2, +1/2 | Agreement |
 |---|---|---|---|---|---|---|---|---|
-| tt | 70.4, 72.6 dB | -3, -1 dBFS | 74.9, 75.4 dB | 0.30, 0.36 V | 0.34, 0.41 V | -0.50062, +0.50185 | -0.50082, +0.50082 | 0.10% |
-| ss_cold | 67.3, 69.8 dB | -1, -1 dBFS | 76.4, 76.6 dB | 0.35, 0.35 V | 0.39, 0.39 V | -0.50817, +0.51058 | -0.50893, +0.50900 | 0.16% |
-| ss_hot | 68.4, 68.7 dB | -1, -1 dBFS | 74.5, 75.3 dB | 0.35, 0.35 V | 0.39, 0.38 V | -0.50048, +0.50268 | -0.50117, +0.50110 | 0.16% |
-| ff_cold | 73.5, 73.0 dB | -3, -3 dBFS | 75.6, 77.2 dB | 0.34, 0.34 V | 0.46, 0.46 V | -0.49979, +0.49986 | -0.49918, +0.49911 | 0.08% |
-| ff_hot | 72.9, 74.1 dB | -3, -1 dBFS | 74.8, 76.9 dB | 0.34, 0.39 V | 0.43, 0.48 V | -0.49650, +0.49753 | -0.49650, +0.49677 | 0.08% |
+| tt | 70.0, 74.5 dB | -3, -1 dBFS | 75.7, 75.2 dB | 0.30, 0.36 V | 0.35, 0.41 V | -0.50062, +0.50185 | -0.50082, +0.50082 | 0.10% |
+| ss_cold | 67.7, 70.2 dB | -1, -1 dBFS | 76.8, 76.7 dB | 0.35, 0.35 V | 0.39, 0.39 V | -0.50817, +0.51058 | -0.50893, +0.50900 | 0.16% |
+| ss_hot | 67.2, 70.8 dB | -1, -1 dBFS | 74.7, 75.4 dB | 0.35, 0.35 V | 0.39, 0.39 V | -0.50048, +0.50268 | -0.50117, +0.50110 | 0.16% |
+| ff_cold | 72.3, 73.6 dB | -3, -3 dBFS | 76.3, 75.7 dB | 0.34, 0.35 V | 0.47, 0.47 V | -0.49979, +0.49986 | -0.49904, +0.49918 | 0.08% |
+| ff_hot | 72.4, 73.4 dB | -3, -3 dBFS | 76.8, 76.0 dB | 0.33, 0.34 V | 0.40, 0.43 V | -0.49650, +0.49753 | -0.49657, +0.49670 | 0.08% |
 
 The plot below gives the error of the mean code against the ideal transfer,
 in percent of full scale, for the transistor points of the same CI run (dc
@@ -196,7 +196,7 @@ simulations.
 
 Each planted fault fails its row in the same run. A middle DAC1 unit with its
 source drawn 28 um wide in place of 31 um (schematic and layout alike) gives
-48.8 to 51.1 dB of peak SNDR over the ten model runs, against 64 dB. OTA1
+48.9 to 51.4 dB of peak SNDR over the ten model runs, against 64 dB. OTA1
 without its Miller capacitors gives -3.6 to -0.3 deg of phase margin. A
 controller that steps its codes down gives 87 failures. A layout patch that
 opens a DAC1 unit fails LVS in the drawn integrator's configuration.
@@ -291,13 +291,13 @@ The table lists each parameter with the simulation that sets it.
 | DAC1, DAC2 and ELD unit currents | operating points of the bias block, both integrators and the DAC units, one unit turned at a time, with the seed's mismatch |
 | Rin | the same operating points, with a step at the input |
 | R2, Rs, C1, C2 | the kit's devices at the corner, at DC and at 1 MHz |
-| OTA DC gain and gain-bandwidth | AC analysis of each integrator with a DC feedback resistor, at 10 Hz and 1 MHz |
+| OTA DC gain and gain-bandwidth | AC analysis of the loop filter (first integrator driving the second, Rs, the quantizer and the ELD units) with a DC feedback resistor across each capacitor, at 10 Hz and 1 MHz |
 | OTA output swing | operating points with both virtual grounds driven 20 mV apart, each way |
-| Rs node capacitance, series switch delay | AC analysis of the quantizer at 50 MHz, clock low |
+| Rs node capacitance, series switch delay | the same AC analysis at 100 MHz, OTA2 driving Rs into the quantizer with its clock low |
 | comparator offsets after trim | codes found as the controller finds them at 27 C and 1.8 V, then switching points at the run's supply and temperature, to 4 mV |
 | decision delay | the same transient, rising clock edge to a comparator output |
 | DAC driver delay | transient of the clock buffer and DAC driver, falling clock edge to the switch lines |
-| input noise | `.noise` of the first integrator, integrated from 1 kHz to 625 kHz |
+| input noise | `.noise` of the same loop filter at the first integrator's output, integrated from 1 kHz to 625 kHz |
 
 ngspice's devices are silent in transient, so the thermal and flicker noise
 of Rin, OTA1 and the DAC1 units enters the model as a white, seeded source at
@@ -316,7 +316,13 @@ clipped at the edge of the sweep. Dynamic range is the SNDR at -60 dBFS plus
 `make model` simulates the blocks at tt without mismatch (the `model`
 testbench run by `signoff sim` with no seed), then runs the model on the
 parameters it found. Its run of 2026-12-20 at commit b34e2a5 found the
-values below, with the extracted first integrator.
+values below, with the extracted first integrator. At that commit the
+amplifier testbench loaded OTA1 with a resistor to VCM and OTA2 with Rs and
+0.22 pF, and read the Rs node at 50 MHz from a source in place of OTA2. The
+testbench now carries the real second integrator, quantizer and ELD units,
+and the run was not repeated. In the CI run of section 5 the same
+parameters at tt differ by a few percent (for example 1.09 pF at the Rs
+node and a gain-bandwidth of 139 MHz for OTA1, seed 1).
 
 | Parameter | Value at tt |
 |---|---|
@@ -375,23 +381,23 @@ modulator, and the drawn first integrator (DRC in the kit's KLayout deck and
 Magic's full rules, LVS in netgen, extraction). Four planted faults, each a
 patch applied to a copy of the project, must fail their rows.
 
-The clean-clone `.ci/run` of 2026-12-20 at commit b34e2a5 passed with an
-empty HOME in 43.7 minutes of wall time on 8 cores and used 280 CPU minutes.
+The clean-clone `.ci/run` of 2026-12-20 at commit 6473be6 passed with an
+empty HOME in 45.0 minutes of wall time on 8 cores and used 283 CPU minutes.
 Both configurations end SIGNOFF PASS. The table gives the CPU time of each
 testbench in that run.
 
 | Testbench | Runs | CPU a run | Total |
 |---|---|---|---|
-| trim | 96 | 40 to 73 s | 90.8 min |
-| dc | 10 | 292 to 367 s | 54.8 min |
-| agree | 5 | 515 to 601 s | 46.1 min |
-| startup | 5 | 344 to 390 s | 31.5 min |
-| model | 10 | 114 to 153 s | 22.5 min |
-| flow | 1 | 320 s | 5.3 min |
-| qswitch, isolation, ota1, ota2, bias | 25 | 1 to 48 s | 10.1 min |
-| dac_unit | 50 | 0.7 to 1.8 s | 1.1 min |
-| controller, reset | 2 | 0.4 s | under 0.1 min |
-| planted faults | 16 | | about 16 min |
+| trim | 96 | 44 to 80 s | 96.3 min |
+| dc | 10 | 272 to 371 s | 52.8 min |
+| agree | 5 | 465 to 571 s | 44.6 min |
+| startup | 5 | 379 to 418 s | 33.7 min |
+| model | 10 | 98 to 144 s | 20.5 min |
+| flow | 1 | 296 s | 4.9 min |
+| qswitch, isolation, ota1, ota2, bias | 25 | 2 to 51 s | 10.0 min |
+| dac_unit | 50 | 0.7 to 1.5 s | 0.9 min |
+| controller, reset | 2 | 0.3 s | under 0.1 min |
+| planted faults | 16 | | about 18 min |
 | integrator1 configuration | 1 | about 40 s | 1 min |
 
 This misses the plan's budget of 210 CPU minutes and 30 minutes on 8 cores,
