@@ -10,7 +10,7 @@ CORNER  ?= tt
 JOBS    ?= 8
 CROSSED := ff_1v62_hot,ss_1v98_cold,ss_low_rc,ff_high_rc,sf,fs
 
-.PHONY: all convert layout unit signoff test crossed mismatch offsets power model plots clean
+.PHONY: all convert layout unit signoff test crossed mismatch offsets power model longsine plots clean
 
 all: convert
 
@@ -66,6 +66,15 @@ model: layout
 	$(PYTHON) benches/model_sweeps.py $(MODEL_RUN)/params.json build/sweeps/model \
 	    > build/sweeps/model/figures.txt
 	cat build/sweeps/model/figures.txt
+
+# whole transistor modulator on a 2048-cycle sine at tt and ss_cold, against
+# the model on the same corners' parameters with its noise off
+longsine: layout
+	signoff sim sweeps/longsine.toml sine --corner tt,ss_cold -j 2 --out build/sweeps/longsine
+	signoff sim signoff/modulator.toml model --corner tt,ss_cold --samples 0 -j 2 \
+	    --out build/sweeps/longsine_params
+	$(PYTHON) benches/longsine_summary.py build/sweeps/longsine build/sweeps/longsine_params \
+	    build/sweeps/longsine/summary
 
 # supply power of each block at tt, +1/4 of full scale
 power: layout
