@@ -41,6 +41,15 @@ def codes(table, times, vdd):
     return (2 * ones - BITS) / BITS
 
 
+def mean_code(table, params):
+    """Mean of the codes read at the window's sampling instants."""
+    return float(np.mean(codes(table, sample_times(params), params["vdd"])))
+
+
+def error_pct(mean, dc_input):
+    return 100 * abs(mean - dc_input)
+
+
 def window_mean(time, values, start, stop):
     inside = (time > start) & (time < stop)
     grid = np.concatenate(([start], time[inside], [stop]))
@@ -68,14 +77,13 @@ def peak_swing(table, start, stop, positive, negative):
 
 def figures(table, params):
     times = sample_times(params)
-    code = codes(table, times, params["vdd"])
-    mean = float(np.mean(code))
+    mean = mean_code(table, params)
     start, stop = times[0], times[0] + params["tcycle"] * len(times)
     if stop > column(table, "time")[-1]:
         raise BenchError("power window lies outside the simulated time")
     return {
         "mean_code": mean,
-        "error_pct": 100 * abs(mean - params["dc_input"]),
+        "error_pct": error_pct(mean, params["dc_input"]),
         "power_mw": power_mw(table, start, stop),
         "swing1_v": peak_swing(table, start, stop, "out1p", "out1n"),
         "swing2_v": peak_swing(table, start, stop, "out2p", "out2n"),
