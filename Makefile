@@ -10,7 +10,7 @@ CORNER  ?= tt
 JOBS    ?= 8
 CROSSED := ff_1v62_hot,ss_1v98_cold,ss_low_rc,ff_high_rc,sf,fs
 
-.PHONY: all convert layout unit signoff test crossed mismatch offsets power model plots clean
+.PHONY: all convert layout unit signoff test crossed mismatch offsets power model endtoend plots clean
 
 all: convert
 
@@ -70,6 +70,14 @@ model: layout
 # supply power of each block at tt, +1/4 of full scale
 power: layout
 	signoff sim sweeps/power.toml power --corner tt --out build/sweeps/power
+
+# trim search, code hand-back and conversion with the controller in the loop,
+# at the process extremes with two fixed mismatch seeds each. A missed row is
+# recorded with the rest, so the exit status of the runs is not checked.
+endtoend: layout
+	-signoff sim sweeps/endtoend.toml endtoend --corner ss_cold,ff_hot -j $(JOBS) \
+	    --out build/sweeps/endtoend
+	cat build/sweeps/endtoend/spec/table.md
 
 # datasheet plots from the recorded runs and a sign-off build
 plots:

@@ -180,6 +180,7 @@ make mismatch                # whole modulator at tt with four fixed mismatch se
 make offsets                 # comparator offsets before and after trim, 24 runs
 make model                   # loop model at tt: SNDR against RC and amplitude, recovery
 make power                   # supply power of each block at tt
+make endtoend                # trim search and conversion with the controller in the loop, ss_cold and ff_hot
 make plots                   # datasheet plots from those runs and a sign-off build
 ```
 
