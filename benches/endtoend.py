@@ -44,12 +44,16 @@ def run_header(environment, folder):
     seed = environment.get("SIGNOFF_MISMATCH_SEED", "")
     if environment.get("SIGNOFF_SEED") or not seed:
         return header
-    if not seed.isdigit() or int(seed) < 1:
+    try:
+        number = float(seed)
+    except ValueError:
+        number = 0.5
+    if not number.is_integer() or number < 1:
         raise blocks.BlockError(f"mismatch_seed must be a whole number from 1, got {seed!r}")
     with open(header) as handle:
         text = handle.read()
     for pattern, line in ((r"^\.param MC_MM_SWITCH=\S+[ \t]*$", ".param MC_MM_SWITCH=1"),
-                          (r"^\.option seed=\S+[ \t]*$", f".option seed={int(seed)}")):
+                          (r"^\.option seed=\S+[ \t]*$", f".option seed={int(number)}")):
         text, count = re.subn(pattern, line, text, flags=re.MULTILINE | re.IGNORECASE)
         if count != 1:
             raise blocks.BlockError(f"the header has {count} lines for {line.split('=')[0]}, not one")

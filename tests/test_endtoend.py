@@ -280,6 +280,8 @@ def test_header_takes_the_rows_seed(tmp_path):
     assert ".option seed=3\n" in text
     assert ".option seed=1" not in text and "MC_MM_SWITCH=0" not in text
     assert ".include models_fet.spice\n" in text
+    environment["SIGNOFF_MISMATCH_SEED"] = "2.0"
+    assert ".option seed=2\n" in Path(endtoend.run_header(environment, str(tmp_path))).read_text()
 
 
 def test_header_is_signoffs_own_without_a_row_seed_or_under_samples(tmp_path):
@@ -292,8 +294,9 @@ def test_header_is_signoffs_own_without_a_row_seed_or_under_samples(tmp_path):
 def test_header_fails_on_a_garbled_seed_or_header(tmp_path):
     header = tmp_path / "header.spice"
     header.write_text(HEADER)
-    with pytest.raises(endtoend.blocks.BlockError):
-        endtoend.run_header({"SIGNOFF_HEADER": str(header), "SIGNOFF_MISMATCH_SEED": "one"}, str(tmp_path))
+    for seed in ("one", "2.5", "0"):
+        with pytest.raises(endtoend.blocks.BlockError):
+            endtoend.run_header({"SIGNOFF_HEADER": str(header), "SIGNOFF_MISMATCH_SEED": seed}, str(tmp_path))
     header.write_text(HEADER.replace(".option seed=1 \n", ""))
     with pytest.raises(endtoend.blocks.BlockError):
         endtoend.run_header({"SIGNOFF_HEADER": str(header), "SIGNOFF_MISMATCH_SEED": "3"}, str(tmp_path))
