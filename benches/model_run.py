@@ -236,6 +236,29 @@ def sine_records(params, folder, amplitudes_dbfs, cycles=RECORD_CYCLES, swings=N
     return in_parallel([one(index, amplitude) for index, amplitude in enumerate(amplitudes_dbfs)])
 
 
+def sine_codes(params, folder, amplitude_dbfs, frequency_hz, cycles, noise=True, settle_cycles=SETTLE_CYCLES,
+               name="sine"):
+    """Output codes, (2 n - 7) / 7, of the cycles that follow settle_cycles on one sine.
+
+    With noise False the input noise density is set to zero for this run.
+    """
+    params = check_params(params)
+    if isinstance(cycles, bool) or not isinstance(cycles, int) or cycles < 1:
+        raise BenchError(f"cycles must be a positive whole number, not {cycles!r}")
+    if isinstance(settle_cycles, bool) or not isinstance(settle_cycles, int) or settle_cycles < 0:
+        raise BenchError(f"settle_cycles must be a whole number, not {settle_cycles!r}")
+    for value, where in ((amplitude_dbfs, "amplitude_dbfs"), (frequency_hz, "frequency_hz")):
+        number(value, where, ANY)
+    if frequency_hz < 0:
+        raise BenchError(f"frequency_hz must not be negative, not {frequency_hz}")
+    if not noise:
+        params = dict(params, noise_v_rthz=0.0)
+    total = settle_cycles + cycles
+    stimulus = stimulus_text(total, sine_dbfs=amplitude_dbfs, frequency_hz=frequency_hz)
+    table = simulate(params, folder, name, stimulus, total)
+    return spectrum.code_values(table["ones"][settle_cycles:])
+
+
 def run_sine(params, folder, amplitudes_dbfs, cycles=RECORD_CYCLES):
     """(amplitude in dBFS, SNDR in dB) for each amplitude."""
     records = sine_records(params, folder, amplitudes_dbfs, cycles)

@@ -8,6 +8,8 @@ module integrator (
     input  logic       go,      // toggles at the end of each step
     input  logic [1:0] part,    // which step length is being taken
     input  real        vin,     // differential input, held over the step
+    input  real        tone_sin, // a sin(w t) of the input tone at the start of the step
+    input  real        tone_cos, // a cos(w t) of the same
     input  real        idac,    // DAC current into the positive virtual ground less the negative
     output real        vout,    // differential output at the end of the step
     output real        vmean,   // mean output over the step
@@ -22,6 +24,7 @@ module integrator (
     real dc_gain = 3000.0;
     real ugbw_hz = 90.0e6;
     real swing_v = 0.45;        // largest excursion of one side from VCM
+    real tone_w  = 0.0;         // angular frequency of the input tone
     real step_s [0:2];          // the step lengths in use
 
     // -------------------------------------------------------------------------
@@ -29,16 +32,17 @@ module integrator (
     // -------------------------------------------------------------------------
     // The hot values live in arrays, which Icarus reads far faster than real
     // scalars or real ports.
-    localparam int CAP = 0, OUT = 1, START = 2, NEXT = 3, IN = 4, CURRENT = 5;
+    localparam int CAP = 0, OUT = 1, START = 2, NEXT = 3, IN = 4, CURRENT = 5, SIN = 6, COS = 7;
     localparam int A11 = 0, A12 = 1, A21 = 2, A22 = 3, B1 = 4, B2 = 5, B1R = 6, B2R = 7, LIMIT = 8;
-    localparam int COUNT = 9;
+    localparam int W1S = 9, W1C = 10, W2S = 11, W2C = 12;
+    localparam int COUNT = 13;
 
-    real x   [0:5];             // across C (output plus virtual ground), output, scratch, inputs
+    real x   [0:7];             // across C (output plus virtual ground), output, scratch, inputs
     real k   [0:COUNT-1];       // for the step being taken
     real set [0:3*COUNT-1];     // for each step length
 
     initial begin
-        for (int n = 0; n < 6; n++) x[n] = 0.0;
+        for (int n = 0; n < 8; n++) x[n] = 0.0;
         for (int n = 0; n < 3; n++) step_s[n] = 0.0;
         vout  = 0.0;
         vmean = 0.0;
@@ -61,6 +65,11 @@ module integrator (
         prepare();
     endtask
 
+    task set_tone(input real omega);
+        tone_w = omega;
+        prepare();
+    endtask
+
     // (exp(s t) - 1) / s, by its series where s t is too small for exp
     function automatic real growth(input real s, input real t);
         if (s * t > -1.0e-4 && s * t < 1.0e-4)
@@ -68,14 +77,38 @@ module integrator (
         return ($exp(s * t) - 1.0) / s;
     endfunction
 
+    // Integral over a step t of exp(s (t - u)) exp(j w u) du, which is
+    // exp(s t) (exp(z t) - 1) / z with z = j w - s; real and imaginary parts
+    task automatic tone_growth(input real s, input real w, input real t, output real re, output real im);
+        real zr, zi, size, er, ei, nr, ni, scale;
+        zr   = -s;
+        zi   = w;
+        size = $sqrt(zr * zr + zi * zi) * t;
+        if (size < 1.0e-4) begin
+            // t (1 + z t / 2 + (z t)^2 / 6), then times exp(s t)
+            nr = t * (1.0 + zr * t / 2.0 + (zr * zr - zi * zi) * t * t / 6.0);
+            ni = t * (zi * t / 2.0 + 2.0 * zr * zi * t * t / 6.0);
+        end else begin
+            er    = $exp(zr * t) * $cos(zi * t) - 1.0;
+            ei    = $exp(zr * t) * $sin(zi * t);
+            scale = zr * zr + zi * zi;
+            nr    = (er * zr + ei * zi) / scale;
+            ni    = (ei * zr - er * zi) / scale;
+        end
+        re = $exp(s * t) * nr;
+        im = $exp(s * t) * ni;
+    endtask
+
     // With the drive vin + R idac held over a step of length t,
     //   d cap / dt = (drive - cap + out) / RC
     //   d out / dt = w (cap - out) - w out / A          w = 2 pi ugbw
     // Both eigenvalues are real, and the step is the exact exponential of the
-    // 2x2 system by Sylvester's formula.
+    // 2x2 system by Sylvester's formula. The tone a sin(w t) is integrated
+    // exactly over the step as well, so steps of unequal length fold no image
+    // of the clock into the band.
     task prepare();
         real t, g, w, m11, m12, m21, m22, trace, det, fast, slow, span;
-        real e_fast, e_slow, g_fast, g_slow;
+        real e_fast, e_slow, g_fast, g_slow, fast_re, fast_im, slow_re, slow_im;
         int  at;
         g     = 1.0 / (r_ohm * c_f);
         w     = 2.0 * 3.14159265358979 * ugbw_hz;
@@ -106,6 +139,14 @@ module integrator (
             set[at + B1R]   = set[at + B1] * r_ohm;
             set[at + B2R]   = set[at + B2] * r_ohm;
             set[at + LIMIT] = 2.0 * swing_v;
+
+            // tone: the imaginary part of a exp(j w t0) times these
+            tone_growth(fast, tone_w, t, fast_re, fast_im);
+            tone_growth(slow, tone_w, t, slow_re, slow_im);
+            set[at + W1S] = g * (slow_re * (m11 - fast) - fast_re * (m11 - slow)) / span;
+            set[at + W1C] = g * (slow_im * (m11 - fast) - fast_im * (m11 - slow)) / span;
+            set[at + W2S] = g * (slow_re - fast_re) * m21 / span;
+            set[at + W2C] = g * (slow_im - fast_im) * m21 / span;
         end
         select();
     endtask
@@ -122,6 +163,10 @@ module integrator (
         k[B1R]   = set[at + B1R];
         k[B2R]   = set[at + B2R];
         k[LIMIT] = set[at + LIMIT];
+        k[W1S]   = set[at + W1S];
+        k[W1C]   = set[at + W1C];
+        k[W2S]   = set[at + W2S];
+        k[W2C]   = set[at + W2C];
     endtask
 
     always @(part) select();
@@ -133,9 +178,13 @@ module integrator (
     // -------------------------------------------------------------------------
     always @(go) begin
         x[IN]    = vin;
+        x[SIN]   = tone_sin;
+        x[COS]   = tone_cos;
         x[START] = x[OUT];
-        x[NEXT]  = k[A11] * x[CAP] + k[A12] * x[OUT] + k[B1] * x[IN] + k[B1R] * x[CURRENT];
-        x[OUT]   = k[A21] * x[CAP] + k[A22] * x[OUT] + k[B2] * x[IN] + k[B2R] * x[CURRENT];
+        x[NEXT]  = k[A11] * x[CAP] + k[A12] * x[OUT] + k[B1] * x[IN] + k[B1R] * x[CURRENT]
+                 + k[W1S] * x[SIN] + k[W1C] * x[COS];
+        x[OUT]   = k[A21] * x[CAP] + k[A22] * x[OUT] + k[B2] * x[IN] + k[B2R] * x[CURRENT]
+                 + k[W2S] * x[SIN] + k[W2C] * x[COS];
         x[CAP]   = x[NEXT];
 
         // output swing, both sides together

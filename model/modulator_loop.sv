@@ -6,9 +6,12 @@
 
 module modulator_loop (
     input  real        vin,          // differential input, held over each step
+    input  real        tone_sin,     // a sin(w t) of the input tone at the start of the step
+    input  real        tone_cos,     // a cos(w t) of the same
     input  logic       test,
-    output logic       clk,
-    output real        step_mid_ns,  // middle of the step being taken
+    output logic       clk,          // the buffered clock, which the comparators sample on
+    output real        step_start_ns,
+    output real        step_mid_ns,
     output logic [6:0] dout,         // retimed code driving the three DACs
     output real        out1_v,       // first integrator, differential
     output real        out2_v        // second integrator, differential
@@ -38,11 +41,11 @@ module modulator_loop (
     wire real vsum = vin + noise_v;
 
     integrator integrator1 (
-        .go(go), .part(part), .vin(vsum), .idac(idac1),
+        .go(go), .part(part), .vin(vsum), .tone_sin(tone_sin), .tone_cos(tone_cos), .idac(idac1),
         .vout(out1_v), .vmean(out1_mean), .done(int1_done));
 
     integrator integrator2 (
-        .go(int1_done), .part(part), .vin(out1_mean), .idac(idac2),
+        .go(int1_done), .part(part), .vin(out1_mean), .tone_sin(0.0), .tone_cos(0.0), .idac(idac2),
         .vout(out2_v), .vmean(out2_mean), .done(int2_done));
 
     rs_node quantizer_node (
@@ -72,10 +75,10 @@ module modulator_loop (
     // -------------------------------------------------------------------------
     // Step lengths are whole femtoseconds. The step that holds the DAC
     // switching instant is split there, so the DAC currents change only on a
-    // step boundary.
+    // step boundary. Time runs from the rising edge of the buffered clock,
+    // and the DAC switches half a period and dac_delay_s after it.
     integer split_step;
     real    span_ns [0:2];
-    real    now_ns  [0:0];
 
     task configure_timing(input real period_s, input real dac_delay_s, input real decision_delay_s);
         integer period_fs, step_fs, switch_fs, first_fs;
@@ -102,14 +105,14 @@ module modulator_loop (
 
     // One step: the source and the noise take their values for it as it
     // begins, and the blocks settle in signal order as it ends.
-    `define MODULATOR_STEP(length)                       \
-        if (part != length)                              \
-            part = length;                               \
-        step_mid_ns = now_ns[0] + 0.5 * span_ns[length]; \
-        now_ns[0]   = now_ns[0] + span_ns[length];       \
-        draw = ~draw;                                    \
-        #(span_ns[length]);                              \
-        go = ~go;                                        \
+    `define MODULATOR_STEP(length)                         \
+        if (part != length)                                \
+            part = length;                                 \
+        step_start_ns = $realtime;                         \
+        step_mid_ns   = $realtime + 0.5 * span_ns[length]; \
+        draw = ~draw;                                      \
+        #(span_ns[length]);                                \
+        go = ~go;                                          \
         @(step_done);
 
     // -------------------------------------------------------------------------
@@ -118,9 +121,9 @@ module modulator_loop (
     // Edges go out as nonblocking updates once a step has settled, so the
     // quantizer samples the latch voltage at the end of the step.
     initial begin
-        clk         = 1'b0;
-        step_mid_ns = 0.0;
-        now_ns[0]   = 0.0;
+        clk           = 1'b0;
+        step_start_ns = 0.0;
+        step_mid_ns   = 0.0;
         wait (started);
         forever begin
             clk    <= 1'b1;

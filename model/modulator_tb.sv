@@ -26,14 +26,17 @@ module modulator_tb;
     // -------------------------------------------------------------------------
     // Loop
     // -------------------------------------------------------------------------
-    real        vin = 0.0;
+    real        vin      = 0.0;
+    real        tone_sin = 0.0;
+    real        tone_cos = 0.0;
     logic       test;
     logic       clk;
-    real        step_mid_ns, out1_v, out2_v;
+    real        step_start_ns, step_mid_ns, out1_v, out2_v;
     logic [6:0] dout;
 
     modulator_loop loop (
-        .vin(vin), .test(test), .clk(clk), .step_mid_ns(step_mid_ns), .dout(dout),
+        .vin(vin), .tone_sin(tone_sin), .tone_cos(tone_cos), .test(test), .clk(clk),
+        .step_start_ns(step_start_ns), .step_mid_ns(step_mid_ns), .dout(dout),
         .out1_v(out1_v), .out2_v(out2_v));
 
     // -------------------------------------------------------------------------
@@ -113,6 +116,7 @@ module modulator_tb;
     task configure();
         loop.noise.configure(noise_v_rthz, $rtoi(seed));
         loop.integrator1.configure(rin_ohm, c1_f, ota1_dc_gain, ota1_ugbw_hz, ota1_swing_v);
+        loop.integrator1.set_tone(2.0 * 3.14159265358979 * frequency_hz);
         loop.integrator2.configure(r2_ohm, c2_f, ota2_dc_gain, ota2_ugbw_hz, ota2_swing_v);
         loop.quantizer_node.configure(rs_ohm, cq_f);
         loop.input_switch.configure(input_delay_s);
@@ -122,17 +126,22 @@ module modulator_tb;
             loop.eld_dac.set_unit(k, eld_unit_a[k]);
             loop.flash.set_offset(k, offset_v[k]);
         end
+        loop.flash.set_full_scale(full_scale_v);
         loop.configure_timing(period_s, dac_delay_s, decision_delay_s);
     endtask
 
     // -------------------------------------------------------------------------
     // Source
     // -------------------------------------------------------------------------
-    // Held over each step at its value in the middle of the step. The values
-    // are in an array, which Icarus reads much faster than real scalars.
+    // The DC level is held over each step, and the tone goes to the first
+    // integrator as its phase at the start of the step, which integrates it
+    // exactly. The burst is switched on the middle of the step, since it
+    // starts and ends on a clock edge. The values are in an array, which
+    // Icarus reads much faster than real scalars.
     localparam int DC = 0, SINE = 1, BURST = 2, OMEGA = 3, BURST_FROM = 4, BURST_TO = 5, NOW = 6;
+    localparam int LEVEL = 7;
 
-    real wave [0:6];
+    real wave [0:7];
 
     task setup_source();
         wave[DC]         = dc_v;
@@ -141,14 +150,18 @@ module modulator_tb;
         wave[OMEGA]      = 2.0 * 3.14159265358979 * frequency_hz * 1.0e-9;
         wave[BURST_FROM] = burst_start * period_s * 1.0e9;
         wave[BURST_TO]   = (burst_start + burst_cycles) * period_s * 1.0e9;
+        vin              = dc_v;
     endtask
 
     always @(step_mid_ns) begin
         wave[NOW] = step_mid_ns;
         if (wave[NOW] >= wave[BURST_FROM] && wave[NOW] < wave[BURST_TO])
-            vin = wave[DC] + wave[BURST] * $sin(wave[OMEGA] * wave[NOW]);
+            wave[LEVEL] = wave[BURST];
         else
-            vin = wave[DC] + wave[SINE] * $sin(wave[OMEGA] * wave[NOW]);
+            wave[LEVEL] = wave[SINE];
+        wave[NOW] = wave[OMEGA] * step_start_ns;
+        tone_sin  = wave[LEVEL] * $sin(wave[NOW]);
+        tone_cos  = wave[LEVEL] * $cos(wave[NOW]);
     end
 
     // -------------------------------------------------------------------------

@@ -17,9 +17,10 @@ module quantizer #(
     output logic [6:0]  cmp
 );
 
-    // untrimmed offsets and the decision delay, written by the loop or the
-    // bench through set_offset and set_decision_delay
+    // untrimmed offsets, ladder step and decision delay, written by the loop
+    // or the bench through set_offset, set_full_scale and set_decision_delay
     real offset_v [0:6];
+    real lsb_v             = LSB_V;
     real decision_delay_ns = DECISION_DELAY_NS;
 
     initial begin
@@ -31,12 +32,17 @@ module quantizer #(
         offset_v[k] = volts;
     endtask
 
+    // The ladder divides the full scale VREFP - VREFN into eight steps.
+    task automatic set_full_scale(input real volts);
+        lsb_v = volts / 8.0;
+    endtask
+
     task automatic set_decision_delay(input real nanoseconds);
         decision_delay_ns = nanoseconds;
     endtask
 
     function automatic real threshold_v(input int k);
-        return (k - 3) * LSB_V;
+        return (k - 3) * lsb_v;
     endfunction
 
     // Code 0 is -40 mV. HALF adds half a step, so code 7 with HALF is zero.

@@ -103,23 +103,24 @@ def test_command_without_parameters_fails_without_figures(tmp_path):
 # then the Rs node and the switch lag, with the DAC code decided at each rising
 # edge and switched half a cycle and the driver delay later.
 
-def reference(params, dc_input, cycles):
+def reference(params, dc_input, cycles, amplitude=0.0, frequency=0.0):
     r1, c1, r2, c2 = params["rin_ohm"], params["c1_f"], params["r2_ohm"], params["c2_f"]
     rs, cq, lag = params["rs_ohm"], params["cq_f"], params["input_delay_s"]
     a1, w1 = params["ota1"]["dc_gain"], 2 * math.pi * params["ota1"]["ugbw_hz"]
     a2, w2 = params["ota2"]["dc_gain"], 2 * math.pi * params["ota2"]["ugbw_hz"]
     period = params["period_s"]
     switch = period / 2 + params["dac_delay_s"]
-    thresholds = (np.arange(7) - 3) * 0.125 + np.array(params["offset_v"])
+    thresholds = (np.arange(7) - 3) * params["full_scale_v"] / 8 + np.array(params["offset_v"])
 
     def currents(code):
         sign = np.where(code, -2.0, 2.0)
         return [float(np.dot(sign, params[name])) for name in ("dac1_unit_a", "dac2_unit_a", "eld_unit_a")]
 
-    def slope(_, y, i1, i2, ie):
+    def slope(time, y, i1, i2, ie):
         cap1, out1, cap2, out2, node, latch = y
         vg1, vg2 = cap1 - out1, cap2 - out2
-        return [((dc_input - vg1) / r1 + i1) / c1, w1 * vg1 - w1 * out1 / a1,
+        source = dc_input + amplitude * math.sin(2 * math.pi * frequency * time)
+        return [((source - vg1) / r1 + i1) / c1, w1 * vg1 - w1 * out1 / a1,
                 ((out1 - vg2) / r2 + i2) / c2, w2 * vg2 - w2 * out2 / a2,
                 ((out2 - node) / rs + ie) / cq, (node - latch) / lag]
 
@@ -149,9 +150,55 @@ def test_loop_follows_the_equations(nominal, folder, dc_input):
     assert np.max(np.abs(outputs[:, 1])) > 0.05
 
 
+# A tone near twice the clock, integrated exactly over steps of unequal length.
+# Holding it at mid-step missed out1 by 4e-5 V and out2 by 7e-4 V here.
+def test_loop_follows_the_equations_on_a_tone(nominal, folder):
+    cycles = 40
+    frequency = 2 / nominal["period_s"] - 112e3
+    amplitude = 0.5
+    codes, outputs = reference(quiet(nominal), 0.1, cycles, amplitude, frequency)
+    stimulus = model_run.stimulus_text(cycles, dc_v=0.1, sine_dbfs=20 * math.log10(amplitude), frequency_hz=frequency)
+    table = model_run.simulate(quiet(nominal), folder, "tone", stimulus, cycles)
+    assert list(table["ones"]) == list(codes)
+    assert np.max(np.abs(table["out1_v"] - outputs[:, 0])) < 1e-6
+    assert np.max(np.abs(table["out2_v"] - outputs[:, 1])) < 5e-5
+
+
 # ------------------------------------------------------------------------------
 # Runs
 # ------------------------------------------------------------------------------
+
+LONG_SINE_HZ = 7 * 40e6 / 2048         # bin 7 of 2048 cycles
+
+
+def test_sine_codes_hold_the_tone_at_its_level(nominal, folder):
+    codes = model_run.sine_codes(nominal, folder, -3.0, LONG_SINE_HZ, 2048, noise=False, settle_cycles=64)
+    assert len(codes) == 2048
+    assert set(np.round(codes * 7).astype(int)) <= set(range(-7, 8, 2))
+    assert spectrum.tone_db(codes, 40e6, LONG_SINE_HZ) == pytest.approx(-3.0, abs=0.1)
+
+
+def test_sine_codes_without_noise_repeat_and_with_noise_differ(nominal, folder):
+    loud = copy.deepcopy(nominal)
+    loud["noise_v_rthz"] = 1e-5
+    first = model_run.sine_codes(loud, folder, -6.0, LONG_SINE_HZ, 256, noise=False, settle_cycles=16)
+    second = model_run.sine_codes(nominal, folder, -6.0, LONG_SINE_HZ, 256, noise=False, settle_cycles=16)
+    noisy = model_run.sine_codes(loud, folder, -6.0, LONG_SINE_HZ, 256, noise=True, settle_cycles=16)
+    assert list(first) == list(second)
+    assert list(noisy) != list(first)
+
+
+@pytest.mark.parametrize("arguments", [
+    dict(amplitude_dbfs=-3.0, frequency_hz=LONG_SINE_HZ, cycles=0),
+    dict(amplitude_dbfs=-3.0, frequency_hz=LONG_SINE_HZ, cycles=2048.0),
+    dict(amplitude_dbfs=float("nan"), frequency_hz=LONG_SINE_HZ, cycles=64),
+    dict(amplitude_dbfs=-3.0, frequency_hz=-1.0, cycles=64),
+    dict(amplitude_dbfs=-3.0, frequency_hz=LONG_SINE_HZ, cycles=64, settle_cycles=-1),
+])
+def test_sine_codes_refuse_a_garbled_request(nominal, folder, arguments):
+    with pytest.raises(BenchError):
+        model_run.sine_codes(nominal, folder, **arguments)
+
 
 @pytest.mark.parametrize("dc_input", [0.25, -0.5])
 def test_dc_input_sets_the_mean_code(nominal, folder, dc_input):
