@@ -1,5 +1,5 @@
 # ==============================================================================
-# spectrum.py  SNDR and dynamic range from modulator output codes
+# spectrum.py  SNDR, tones and harmonics from modulator output codes
 # ==============================================================================
 
 import math
@@ -13,6 +13,9 @@ MIN_SAMPLES = 8192
 DC_BINS = 3                    # DC and its Hann skirt, never counted
 SIGNAL_HALF_WIDTH = 2          # bins either side of the input bin taken as signal
 COHERENCE_TOLERANCE = 1e-6     # in bins
+TONE_HALF_WIDTH = 1            # a coherent tone under the Hann window fills its bin and one either side
+HANN_TONE_POWER = 3 / 32       # those three bins of a unit sine, over the record length squared
+MIN_TONE_SAMPLES = 64
 UNITS = 7                      # DAC units, so codes 0 to 7
 OVERLOAD_DROP_DB = 3.0         # the largest amplitude must fall this far below the peak
 LINEAR_MARGIN_DB = 20.0        # the lowest amplitude must lie this far below the peak's
@@ -99,19 +102,24 @@ def power_spectrum(values):
     return np.abs(np.fft.rfft(np.asarray(values) * window)) ** 2
 
 
-def sndr_db(values, sample_rate_hz, signal_hz, band_hz=BAND_HZ):
+def record(values, min_samples):
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or len(values) < min_samples:
+        raise BenchError(f"{values.size} samples, fewer than {min_samples}")
+    if not np.all(np.isfinite(values)):
+        raise BenchError("record holds a value that is not a number")
+    return values
+
+
+def sndr_db(values, sample_rate_hz, signal_hz, band_hz=BAND_HZ, min_samples=MIN_SAMPLES):
     """Signal against noise and distortion in band, DC bins left out.
 
     The signal is the power in the input bin and SIGNAL_HALF_WIDTH bins either
     side, and the noise and distortion the rest from bin DC_BINS to the band
     edge. Both go through the same window, so no window correction is needed.
     """
-    values = np.asarray(values, dtype=float)
+    values = record(values, min_samples)
     count = len(values)
-    if count < MIN_SAMPLES:
-        raise BenchError(f"{count} samples, fewer than {MIN_SAMPLES}")
-    if not np.all(np.isfinite(values)):
-        raise BenchError("record holds a value that is not a number")
     index = signal_bin(count, sample_rate_hz, signal_hz, band_hz)
     power = power_spectrum(values)
     signal = power[index - SIGNAL_HALF_WIDTH:index + SIGNAL_HALF_WIDTH + 1].sum()
@@ -119,6 +127,73 @@ def sndr_db(values, sample_rate_hz, signal_hz, band_hz=BAND_HZ):
     if signal <= 0 or noise <= 0:
         raise BenchError("no signal or no noise in band, so no SNDR")
     return 10 * math.log10(signal / noise)
+
+
+# ------------------------------------------------------------------------------
+# Single tones and harmonics
+# ------------------------------------------------------------------------------
+
+def tone_bin(count, sample_rate_hz, tone_hz):
+    """Bin of a coherent tone, with room for its Hann skirt between DC and half the sample rate."""
+    exact = tone_hz * count / sample_rate_hz
+    index = int(round(exact))
+    if abs(exact - index) > COHERENCE_TOLERANCE:
+        raise BenchError(f"tone at {tone_hz} Hz is not coherent with {count} samples ({exact:.6f} bins)")
+    if index - TONE_HALF_WIDTH < 1 or index + TONE_HALF_WIDTH > count // 2 - 1:
+        raise BenchError(f"tone bin {index} leaves no room for its window skirt within 0 to {count // 2}")
+    return index
+
+
+def tone_power(power, index):
+    return power[index - TONE_HALF_WIDTH:index + TONE_HALF_WIDTH + 1].sum()
+
+
+def tone_db(values, sample_rate_hz, tone_hz):
+    """Power of one coherent tone in dB against a full-scale sine (0 dBFS for a sine of amplitude 1)."""
+    values = record(values, MIN_TONE_SAMPLES)
+    count = len(values)
+    index = tone_bin(count, sample_rate_hz, tone_hz)
+    power = tone_power(power_spectrum(values), index)
+    if power <= 0:
+        raise BenchError(f"no power at all at {tone_hz} Hz")
+    return 10 * math.log10(power / (HANN_TONE_POWER * count ** 2))
+
+
+def folded_hz(frequency_hz, sample_rate_hz):
+    """Where a frequency lands after sampling, from 0 to half the sample rate."""
+    rest = math.fmod(frequency_hz, sample_rate_hz)
+    return sample_rate_hz - rest if rest > sample_rate_hz / 2 else rest
+
+
+def harmonics_dbc(values, sample_rate_hz, signal_hz, orders=(2, 3), band_hz=BAND_HZ):
+    """Each harmonic against the signal, folded by the sampling.
+
+    Returns {order: (folded frequency in Hz, dBc)}, with None in place of the
+    dBc of a harmonic that folds outside the band, which is not measured.
+    """
+    values = record(values, MIN_TONE_SAMPLES)
+    count = len(values)
+    signal = signal_bin(count, sample_rate_hz, signal_hz, band_hz)
+    power = power_spectrum(values)
+    reference = tone_power(power, signal)
+    if reference <= 0:
+        raise BenchError(f"no signal at {signal_hz} Hz")
+    results = {}
+    for order in orders:
+        if isinstance(order, bool) or not isinstance(order, int) or order < 2:
+            raise BenchError(f"harmonic order {order!r} is not a whole number of 2 or more")
+        frequency = folded_hz(order * signal * sample_rate_hz / count, sample_rate_hz)
+        if frequency > band_hz:
+            results[order] = (frequency, None)
+            continue
+        index = int(round(frequency * count / sample_rate_hz))
+        if index - TONE_HALF_WIDTH < DC_BINS or abs(index - signal) <= 2 * TONE_HALF_WIDTH:
+            raise BenchError(f"harmonic {order} folds onto DC or the signal at {frequency:g} Hz")
+        harmonic = tone_power(power, index)
+        if harmonic <= 0:
+            raise BenchError(f"no power at all at harmonic {order}")
+        results[order] = (frequency, 10 * math.log10(harmonic / reference))
+    return results
 
 
 def spectrum_table(values, sample_rate_hz, band_hz=BAND_HZ):

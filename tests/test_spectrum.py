@@ -205,3 +205,104 @@ def test_bad_code_file_fails(text):
 def test_missing_code_file_fails(tmp_path):
     with pytest.raises(BenchError, match="cannot read"):
         spectrum.load_codes(str(tmp_path / "none.txt"))
+
+
+# ------------------------------------------------------------------------------
+# Record length
+# ------------------------------------------------------------------------------
+
+def test_a_2048_sample_record_passes_with_its_own_minimum():
+    count = 2048
+    noise = np.random.default_rng(5).normal(0.0, 1e-3, count)
+    values = tone(7, AMPLITUDE, count) + noise
+    measured = spectrum.sndr_db(values, RATE, frequency(7, count), min_samples=count)
+    counted = (math.floor(625e3 * count / RATE) - spectrum.DC_BINS + 1) - (2 * spectrum.SIGNAL_HALF_WIDTH + 1)
+    expected = 10 * math.log10((AMPLITUDE ** 2 / 2) / (1e-6 * counted / (count / 2)))
+    assert measured == pytest.approx(expected, abs=1.5)
+    with pytest.raises(BenchError, match="fewer"):
+        spectrum.sndr_db(values, RATE, frequency(7, count))
+
+
+# ------------------------------------------------------------------------------
+# Single tones
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("amplitude, expected", [(1.0, 0.0), (0.5, -6.0206), (1e-5, -100.0)])
+def test_tone_reads_against_a_full_scale_sine(amplitude, expected):
+    assert spectrum.tone_db(tone(BIN, amplitude), RATE, frequency(BIN)) == pytest.approx(expected, abs=1e-3)
+
+
+def test_tone_is_read_at_its_own_bin_only():
+    values = tone(BIN, 1e-4) + tone(BIN + 5, 0.5)
+    assert spectrum.tone_db(values, RATE, frequency(BIN)) == pytest.approx(-80.0, abs=0.01)
+
+
+def test_tone_off_a_bin_or_at_an_edge_fails():
+    with pytest.raises(BenchError, match="coherent"):
+        spectrum.tone_db(tone(BIN, AMPLITUDE), RATE, frequency(BIN + 0.5))
+    with pytest.raises(BenchError, match="room"):
+        spectrum.tone_db(tone(BIN, AMPLITUDE), RATE, 0.0)
+    with pytest.raises(BenchError, match="room"):
+        spectrum.tone_db(tone(BIN, AMPLITUDE), RATE, RATE / 2)
+
+
+def test_tone_of_a_garbled_record_fails():
+    values = tone(BIN, AMPLITUDE)
+    values[3] = np.inf
+    with pytest.raises(BenchError):
+        spectrum.tone_db(values, RATE, frequency(BIN))
+    with pytest.raises(BenchError):
+        spectrum.tone_db(values[:10], RATE, frequency(BIN, 10))
+    with pytest.raises(BenchError):
+        spectrum.tone_db(np.zeros(COUNT), RATE, frequency(BIN))
+
+
+# ------------------------------------------------------------------------------
+# Harmonics
+# ------------------------------------------------------------------------------
+
+def test_harmonics_against_the_signal():
+    values = tone(BIN, AMPLITUDE) + tone(2 * BIN, AMPLITUDE * 1e-4, phase=0.9) + tone(3 * BIN, AMPLITUDE * 1e-3)
+    values += np.random.default_rng(3).normal(0.0, 1e-9, COUNT)
+    found = spectrum.harmonics_dbc(values, RATE, frequency(BIN))
+    assert found[2][0] == pytest.approx(frequency(2 * BIN))
+    assert found[2][1] == pytest.approx(-80.0, abs=0.01)
+    assert found[3][1] == pytest.approx(-60.0, abs=0.01)
+
+
+def test_harmonics_in_either_order_of_size():
+    values = tone(BIN, AMPLITUDE) + tone(2 * BIN, AMPLITUDE * 1e-3) + tone(3 * BIN, AMPLITUDE * 1e-4)
+    found = spectrum.harmonics_dbc(values, RATE, frequency(BIN), orders=(3, 2))
+    assert found[2][1] == pytest.approx(-60.0, abs=0.01)
+    assert found[3][1] == pytest.approx(-80.0, abs=0.01)
+
+
+def test_harmonic_out_of_band_reports_no_figure():
+    values = tone(100, AMPLITUDE) + tone(300, AMPLITUDE * 1e-3)
+    found = spectrum.harmonics_dbc(values, RATE, frequency(100), orders=(2, 3))
+    assert found[2][1] is not None
+    assert found[3] == (pytest.approx(frequency(300)), None)
+
+
+def test_harmonic_folds_about_half_the_sample_rate():
+    assert spectrum.folded_hz(0.6 * RATE, RATE) == pytest.approx(0.4 * RATE)
+    assert spectrum.folded_hz(1.1 * RATE, RATE) == pytest.approx(0.1 * RATE)
+    assert spectrum.folded_hz(2 * RATE - 100e3, RATE) == pytest.approx(100e3)
+
+
+def test_harmonic_folded_into_the_band_is_measured():
+    # the 171st harmonic of bin 96 lands at 16416 bins, 32 bins above the sample rate
+    values = tone(96, AMPLITUDE) + tone(32, AMPLITUDE * 1e-3)
+    found = spectrum.harmonics_dbc(values, RATE, frequency(96), orders=(171,))
+    assert found[171][0] == pytest.approx(frequency(32))
+    assert found[171][1] == pytest.approx(-60.0, abs=0.01)
+
+
+def test_harmonics_of_a_bad_request_fail():
+    values = tone(BIN, AMPLITUDE)
+    with pytest.raises(BenchError):
+        spectrum.harmonics_dbc(values, RATE, frequency(BIN), orders=(1,))
+    with pytest.raises(BenchError):
+        spectrum.harmonics_dbc(values, RATE, frequency(BIN + 0.5))
+    with pytest.raises(BenchError):
+        spectrum.harmonics_dbc(np.zeros(COUNT), RATE, frequency(BIN))
