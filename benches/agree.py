@@ -78,7 +78,7 @@ def deck(header, netlist):
     trim = " ".join(["zero", "zero", "zero", "one"] * 7)
     dout = " ".join(f"dout{k}" for k in range(7))
     cmp = " ".join(f"cmp{k}" for k in range(7))
-    saved = " ".join(f"v(dout{k})" for k in range(7)) + " v(vdd) v(clk) " + " ".join(f"v(cmp{k})" for k in range(7))
+    saved = " ".join(f"v(dout{k})" for k in range(7)) + " v(vdd) v(xmod.clki) " + " ".join(f"v(cmp{k})" for k in range(7))
     lines = [
         "whole modulator at two DC inputs for the model agreement",
         f".include {header}",
@@ -114,8 +114,9 @@ def transistor_means(table, vdd):
 
 
 def decision_delay(table, vdd):
+    """From the buffered clock, on which the comparators sample."""
     outputs = [waveform.column(table, f"v(cmp{k})") for k in range(7)]
-    return blocks.decision_delay_s(waveform.column(table, "time"), waveform.column(table, "v(clk)"),
+    return blocks.decision_delay_s(waveform.column(table, "time"), waveform.column(table, "v(xmod.clki)"),
                                    outputs, vdd)
 
 

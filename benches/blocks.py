@@ -19,7 +19,6 @@ ROOT = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)),
 CELLS = os.path.join(ROOT, "cells")
 UNITS = 7
 PERIOD_S = 25e-9
-FULL_SCALE_V = 1.0
 INPUT_STEP_V = 0.05            # per side, for Rin
 SWING_DRIVE_V = 0.02           # per side at the virtual grounds, rails both OTAs
 DC_FEEDBACK_OHM = 1e6          # across C1 in the amplifier deck, 2% of Rin's noise power
@@ -31,6 +30,11 @@ BAND_HZ = 625e3
 QUANTIZER_HZ = 100e6           # Rs pole and switch delay read here
 OFFSET_RESOLUTION_V = 0.004    # two decisions a comparator, against 125 mV between thresholds
 FATAL_TEXT = ("timestep too small", "singular matrix", "no convergence", "error")
+CAPACITOR_HZ = 1e6             # C1 and C2 read here
+PATH_TOLERANCE = 1e-4          # DAC unit currents of the two sweep directions, relative
+# Source stepping at once. The default tries dynamic gmin stepping first, which
+# fails on these decks, and its fallback moved DAC unit currents by 0.12 to 0.19%.
+OPERATING_POINT = ".option gminsteps=0"
 LEAF_CELLS = ("integrator1", "ota2", "dac2_unit", "eld_unit", "bias", "clock_buffer", "retime_flop",
               "comparator", "trim_dac", "quantizer_ladder", "quantizer_bias")
 
@@ -173,6 +177,7 @@ def modulator_sources(positive, negative, first_edge_s, supplies=()):
 DAC_STEPS = ["base"] + [f"unit{k}" for k in range(UNITS)] + ["input", "swing_up", "swing_down"]
 DAC_VECTORS = ["i(vg1p)", "i(vg1n)", "i(vg2p)", "i(vg2n)", "i(vep)", "i(ven)",
                "v(out1p)", "v(out1n)", "v(out2p)", "v(out2n)", "v(vcm)"]
+DAC_BACK_STEPS = DAC_STEPS[:UNITS + 1]
 
 
 def dac_deck(header, netlist):
@@ -180,6 +185,8 @@ def dac_deck(header, netlist):
 
     Point 0 has every unit at D = 0, point k + 1 turns unit k alone to D = 1,
     the next steps the input for Rin, and the last two rail both OTAs each way.
+    A second sweep then solves the unit points again in reverse, starting from
+    the railed OTAs, as a second solution path.
     """
     lines = head("DAC unit currents, Rin and OTA swing", header, netlist) + SUPPLIES + [QUANTIZER_BIAS]
     lines.append("vsel   sel   0 0")
@@ -216,23 +223,67 @@ def dac_deck(header, netlist):
     ]
     lines += [f"xd2u{k} d{k} db{k} d{k} db{k} vg2p vg2n vbp vbpc vbn vbnc vdd 0 dac2_unit" for k in range(UNITS)]
     lines += [f"xeld{k} d{k} db{k} d{k} db{k} ep en vbpe vbpce vbne vbnce vdd 0 eld_unit" for k in range(UNITS)]
-    lines += ["", ".control", "set num_threads=1", "option numdgt=12",
-              f"dc vsel 0 {len(DAC_STEPS) - 1} 1", "set wr_singlescale", "set wr_vecnames",
-              f"wrdata dacs.dat {' '.join(DAC_VECTORS)}", ".endc", ".end"]
+    lines += ["", OPERATING_POINT, "", ".control", "set num_threads=1", "option numdgt=12",
+              "set wr_singlescale", "set wr_vecnames",
+              f"dc vsel 0 {len(DAC_STEPS) - 1} 1",
+              f"wrdata dacs.dat {' '.join(DAC_VECTORS)}",
+              f"dc vsel {len(DAC_BACK_STEPS) - 1} 0 -1",
+              f"wrdata dacs_back.dat {' '.join(DAC_VECTORS)}",
+              ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def dac_steps(table):
-    """The sweep's rows as {step: {vector: value}}, checking that every point is there."""
-    sweep = waveform.column(table, "v-sweep")
-    if len(sweep) != len(DAC_STEPS) or not np.allclose(sweep, np.arange(len(DAC_STEPS))):
-        raise BlockError(f"the DAC sweep has points {sweep}, not 0 to {len(DAC_STEPS) - 1}")
-    return {name: {vector: float(waveform.column(table, vector)[index]) for vector in DAC_VECTORS}
-            for index, name in enumerate(DAC_STEPS)}
+def dac_steps(table, names=DAC_STEPS):
+    """The sweep's rows as {step: {vector: value}}, checking that every point is there, in either order."""
+    sweep = np.asarray(waveform.column(table, "v-sweep"))
+    points = np.arange(len(names))
+    if len(sweep) != len(names) or not (np.allclose(sweep, points) or np.allclose(sweep, points[::-1])):
+        raise BlockError(f"the DAC sweep has points {sweep}, not 0 to {len(names) - 1}")
+    rows = np.rint(sweep).astype(int)
+    return {names[row]: {vector: float(waveform.column(table, vector)[index]) for vector in DAC_VECTORS}
+            for index, row in enumerate(rows)}
 
 
-def dac_figures(steps):
-    """Unit currents of the three DACs, Rin, and each OTA's swing a side."""
+def read_dac_table(folder, name):
+    """A DAC sweep table, read with its sweep column in whichever order it ran."""
+    path = os.path.join(folder, name)
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise BlockError(f"cannot read {path}: {error.strerror}")
+    lines = [line for line in text.splitlines() if line.strip()]
+    if len(lines) < 2:
+        raise BlockError(f"{name} is empty")
+    flipped = "\n".join(lines[:1] + lines[:0:-1])
+    try:
+        first = float(lines[1].split()[0])
+        last = float(lines[-1].split()[0])
+        return waveform.read_table(flipped if first > last else text, scale="v-sweep")
+    except (IndexError, ValueError, waveform.BenchError) as error:
+        raise BlockError(f"{name}: {error}")
+
+
+def check_paths(forward, back, tolerance=PATH_TOLERANCE):
+    """Fails when a DAC unit current differs between the two solution paths by more than tolerance.
+
+    Returns the largest relative difference found.
+    """
+    worst = 0.0
+    for name in ("dac1_unit_a", "dac2_unit_a", "eld_unit_a"):
+        for k, (one, other) in enumerate(zip(forward[name], back[name])):
+            if one <= 0 or other <= 0:
+                raise BlockError(f"{name}[{k}] is {one:.4g} A on one path and {other:.4g} A on the other")
+            difference = abs(one - other) / max(one, other)
+            if difference > tolerance:
+                raise BlockError(f"{name}[{k}] is {one:.6e} A on one solution path and {other:.6e} A on the "
+                                 f"other, {100 * difference:.4f}% apart against {100 * tolerance:.4f}%")
+            worst = max(worst, difference)
+    return worst
+
+
+def unit_currents(steps):
+    """Unit currents of the three DACs from the base point and each unit's point."""
     base = steps["base"]
 
     def units(positive, negative):
@@ -244,6 +295,16 @@ def dac_figures(steps):
             values.append((moved_p + moved_n) / 4)
         return values
 
+    return {
+        "dac1_unit_a": units("i(vg1p)", "i(vg1n)"),
+        "dac2_unit_a": units("i(vg2p)", "i(vg2n)"),
+        "eld_unit_a": units("i(vep)", "i(ven)"),
+    }
+
+
+def dac_figures(steps):
+    """Unit currents of the three DACs, Rin, and each OTA's swing a side."""
+    base = steps["base"]
     moved = (abs(steps["input"]["i(vg1p)"] - base["i(vg1p)"]) +
              abs(steps["input"]["i(vg1n)"] - base["i(vg1n)"])) / 2
     if moved <= 0:
@@ -257,9 +318,7 @@ def dac_figures(steps):
         return min(levels)
 
     return {
-        "dac1_unit_a": units("i(vg1p)", "i(vg1n)"),
-        "dac2_unit_a": units("i(vg2p)", "i(vg2n)"),
-        "eld_unit_a": units("i(vep)", "i(ven)"),
+        **unit_currents(steps),
         "rin_ohm": INPUT_STEP_V / moved,
         "swing1_v": swing("v(out1p)", "v(out1n)"),
         "swing2_v": swing("v(out2p)", "v(out2n)"),
@@ -287,40 +346,78 @@ def _instance(fields, name, nodes):
 
 
 def passives_deck(header):
-    integrator1 = os.path.join(CELLS, "integrator1.spice")
     integrator2 = os.path.join(CELLS, "integrator2.spice")
     modulator = os.path.join(CELLS, "modulator.spice")
     r2 = [device_line(integrator2, "XRP1"), device_line(integrator2, "XRP2")]
     rs = device_line(modulator, "XRSP")
-    c1 = device_line(integrator1, "XCP")
-    c2 = device_line(integrator2, "XCP")
-    lines = ["resistors and capacitors at the corner", f".include {header}", "",
+    lines = ["resistors at the corner", f".include {header}", "",
              "vcm   cm 0 {(vrefp + vrefn) / 2}",
              f"vr2   r2a cm {INPUT_STEP_V}",
              _instance(r2[0], "xr2a", ["r2a", "r2m", "0"]),
              _instance(r2[1], "xr2b", ["r2m", "cm", "0"]),
              f"vrs   rsa cm {INPUT_STEP_V}",
              _instance(rs, "xrs", ["rsa", "cm", "0"]),
-             "vc1   c1a cm dc 0 ac 1",
-             _instance(c1, "xc1", ["c1a", "cm"]),
-             "vc2   c2a cm dc 0 ac 1",
-             _instance(c2, "xc2", ["c2a", "cm"]),
              ".control", "set num_threads=1", "set numdgt=12",
              "op", "echo step resistors", "print i(vr2) i(vrs)",
-             "ac lin 1 1meg 1meg", "echo step capacitors", "print imag(i(vc1)) imag(i(vc2))",
              ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
 def passive_figures(steps):
-    resistors, capacitors = steps["resistors"], steps["capacitors"]
-    omega = 2 * math.pi * 1e6
-    values = {
+    resistors = steps["resistors"]
+    return {
         "r2_ohm": INPUT_STEP_V / abs(resistors["i(vr2)"]),
         "rs_ohm": INPUT_STEP_V / abs(resistors["i(vrs)"]),
-        "c1_f": abs(capacitors["imag(i(vc1))"]) / omega,
-        "c2_f": abs(capacitors["imag(i(vc2))"]) / omega,
     }
+
+
+# ------------------------------------------------------------------------------
+# Integrating capacitance
+# ------------------------------------------------------------------------------
+# Each integrator as the netlist holds it, the drawn first one with its
+# extracted plate-to-plate and wire capacitance. Its virtual grounds are held
+# at VCM and its outputs driven by a differential AC volt about VCM, so the
+# current into the virtual grounds is that of every capacitance from the
+# outputs, the MIMs with what lies beside them.
+
+CAPACITOR_VECTORS = ["imag(i(vg1p))", "imag(i(vg1n))", "imag(i(vg2p))", "imag(i(vg2n))"]
+
+
+def capacitors_deck(header, netlist, integrator2=os.path.join(CELLS, "integrator2.spice")):
+    zero = " ".join(["zero"] * UNITS)
+    one = " ".join(["one"] * UNITS)
+    lines = ["integrating capacitance of both integrators", f".include {header}", f".include {netlist}",
+             f".include {integrator2}", ""] + SUPPLIES + [
+        "vone   one   0 {vdd}",
+        "vzero  zero  0 0",
+        f"xint1  vcm vcm vg1p vg1n out1p out1n vcm ib1 {zero} {one} {zero} {one} vbp vbpc vbn vbnc vdd 0 integrator1",
+        "xint2  vcm vcm vg2p vg2n out2p out2n vcm ib2 vdd 0 integrator2",
+    ]
+    for stage in (1, 2):
+        lines += [f"vg{stage}p   vg{stage}p  vcm 0",
+                  f"vg{stage}n   vg{stage}n  vcm 0",
+                  f"vo{stage}p   out{stage}p vcm dc 0 ac 0.5",
+                  f"vo{stage}n   out{stage}n vcm dc 0 ac 0.5 180"]
+    lines += ["", OPERATING_POINT, "", ".control", "set num_threads=1", "set numdgt=12",
+              f"ac lin 1 {CAPACITOR_HZ:g} {CAPACITOR_HZ:g}", "echo step capacitors",
+              f"print {' '.join(CAPACITOR_VECTORS)}", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def capacitor_figures(steps):
+    """C1 and C2 from the current into the virtual grounds for one volt of differential output.
+
+    A capacitance from an output to the virtual ground of its own side
+    subtracts, so the figure is the differential integrating capacitance.
+    """
+    step = steps["capacitors"]
+    omega = 2 * math.pi * CAPACITOR_HZ
+    values = {}
+    for stage in (1, 2):
+        farad = (step[f"imag(i(vg{stage}n))"] - step[f"imag(i(vg{stage}p))"]) / omega
+        if farad <= 0:
+            raise BlockError(f"integrator {stage} reads {farad:.4g} F of integrating capacitance")
+        values[f"c{stage}_f"] = farad
     return values
 
 
@@ -414,7 +511,7 @@ def amplifier_deck(header, netlist, balance):
     lines += [f"xeld{k} {a} {b} {a} {b} qp qn vbpe vbpce vbne vbnce vdd 0 eld_unit"
               for k, (a, b) in enumerate(zip(on.split(), off.split()))]
     lines += [
-        "",
+        "", OPERATING_POINT, "",
         ".control", "set num_threads=1", "set numdgt=12",
         "op", "echo step levels", f"print {' '.join(AMPLIFIER_STEPS['levels'])}",
         AC_SWEEP, "echo step ac", f"print {' '.join(AMPLIFIER_STEPS['ac'])}",
@@ -470,7 +567,14 @@ def quantizer_figures(steps, rs_ohm):
 # ------------------------------------------------------------------------------
 # Each switch line carries 25 fF of wire and, as an estimate, 75 fF of the
 # gates of its 21 units. CMP0 rises at 5 ns and falls at 30 ns, well before
-# the falling edges at 14.5 ns and 39.5 ns that retime it.
+# the falling edges at 14.5 ns and 39.5 ns that retime it. The delay is taken
+# from the rising edge of the buffered clock, where the comparators sample, so
+# it holds the buffer's duty-cycle error as well as the driver. CLKI carries
+# an estimate of the comparators' clock gates and wire, about 22 fF a
+# comparator and 25 fF of wire.
+
+CLOCK_LOAD_F = 180e-15
+
 
 def driver_deck(header, netlist):
     cmp = " ".join(["cmpt"] + ["zero"] * (UNITS - 1))
@@ -482,6 +586,7 @@ def driver_deck(header, netlist):
         "vclk   clks  0 pulse(0 {vdd} 2n 0.2n 0.2n 12.3n 25n)",
         "rclk   clks  clk 50",
         "xclock clk clki clkib vdd 0 clock_buffer",
+        f"cclki  clki  0 {CLOCK_LOAD_F:g}",
         "vcmp   cmps  0 pulse(0 {vdd} 5n 0.2n 0.2n 24.8n 50n)",
         "rcmp   cmps  cmpt 1k",
         f"xdrv   {cmp} clki clkib zero",
@@ -492,17 +597,25 @@ def driver_deck(header, netlist):
     ]
     for prefix in ("d", "db", "dp", "dpb"):
         lines += [f"c{prefix}{k} {prefix}{k} 0 100f" for k in range(UNITS)]
-    lines += ["", ".control", "set num_threads=1", "save v(clk) v(d0) v(db0) v(dp0) v(dpb0)",
+    lines += ["", OPERATING_POINT, "", ".control", "set num_threads=1",
+              "save v(clki) v(d0) v(db0) v(dp0) v(dpb0)",
               "tran 0.05n 60n 0 0.1n", "set wr_singlescale", "set wr_vecnames",
-              "wrdata driver.dat v(clk) v(d0) v(db0) v(dp0) v(dpb0)", ".endc", ".end"]
+              "wrdata driver.dat v(clki) v(d0) v(db0) v(dp0) v(dpb0)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def driver_delay_s(table, vdd):
-    """Worst time from a falling clock edge to a switch line crossing mid-rail."""
-    time = table["time"]
-    lines = [table[name] for name in ("v(d0)", "v(db0)", "v(dp0)", "v(dpb0)")]
-    return decision_delay_s(time, vdd - table["v(clk)"], lines, vdd)
+def driver_delay_s(table, vdd, period_s=PERIOD_S):
+    """Worst time from half a period after a rising edge of the buffered clock to a switch line crossing mid-rail.
+
+    The model samples on that rising edge and switches its DACs half a period
+    and this delay later.
+    """
+    time = waveform.column(table, "time")
+    lines = [waveform.column(table, name) for name in ("v(d0)", "v(db0)", "v(dp0)", "v(dpb0)")]
+    delay = decision_delay_s(time, waveform.column(table, "v(clki)"), lines, vdd) - period_s / 2
+    if not 0 < delay < period_s / 2:
+        raise BlockError(f"the DAC switches {delay * 1e9:.3f} ns after the falling edge, outside the half cycle")
+    return delay
 
 
 # ------------------------------------------------------------------------------
@@ -532,7 +645,7 @@ def trimmed_offsets(folder, header, netlist, vdd, temp):
     """Codes found as the controller finds them, then offsets at the run's supply and temperature."""
     path = os.path.join(folder, "trim.cir")
     with open(path, "w") as handle:
-        handle.write(trim.deck(header, netlist, extra_saves=("v(clk)",)))
+        handle.write(trim.deck(header, netlist, extra_saves=("v(clki)",)))
     here = os.getcwd()
     os.chdir(folder)
     try:
@@ -540,7 +653,7 @@ def trimmed_offsets(folder, header, netlist, vdd, temp):
         spice.command(f"source {path}")
         found, codes, points = trim.trimmed_points(trim.Bench(spice), vdd, temp, OFFSET_RESOLUTION_V)
         outputs = [spice.vector(f"v(cmp{k})") for k in range(trim.COMPARATORS)]
-        delay = decision_delay_s(spice.vector("time"), spice.vector("v(clk)"), outputs, vdd)
+        delay = decision_delay_s(spice.vector("time"), spice.vector("v(clki)"), outputs, vdd)
     finally:
         os.chdir(here)
     return {
@@ -565,7 +678,15 @@ def environment():
     for cell in LEAF_CELLS:
         if f".subckt {cell} " not in netlist:
             raise BlockError(f"netlist has no subcircuit {cell}")
+    try:
+        with open(os.environ["SIGNOFF_HEADER"]) as handle:
+            references = waveform.read_params(handle.read())
+    except (OSError, waveform.BenchError) as error:
+        raise BlockError(f"cannot read the header's parameters: {error}")
+    if "vrefp" not in references or "vrefn" not in references:
+        raise BlockError("the header sets no vrefp or vrefn, so no full scale")
     return {
+        "full_scale_v": references["vrefp"] - references["vrefn"],
         "folder": os.environ["SIGNOFF_DIR"],
         "header": os.environ["SIGNOFF_HEADER"],
         "netlist": os.environ["SIGNOFF_NETLIST"],
@@ -581,12 +702,16 @@ def parameters(run, with_trim=True):
     folder, header, netlist = run["folder"], run["header"], run["netlist"]
     run_ngspice(folder, "dacs", dac_deck(header, netlist))
     try:
-        dacs = dac_figures(dac_steps(waveform.load(folder, "dacs.dat", scale="v-sweep")))
+        dacs = dac_figures(dac_steps(read_dac_table(folder, "dacs.dat")))
+        back = unit_currents(dac_steps(read_dac_table(folder, "dacs_back.dat"), DAC_BACK_STEPS))
     except waveform.BenchError as error:
         raise BlockError(f"dacs: {error}")
-    passives = passive_figures(printed_steps(
-        run_ngspice(folder, "passives", passives_deck(header)),
-        {"resistors": ["i(vr2)", "i(vrs)"], "capacitors": ["imag(i(vc1))", "imag(i(vc2))"]}))
+    path_difference = check_paths(dacs, back)
+    print(f"DAC unit currents of the two solution paths within {100 * path_difference:.5f}%", file=sys.stderr)
+    passives = passive_figures(printed_steps(run_ngspice(folder, "passives", passives_deck(header)),
+                                             {"resistors": ["i(vr2)", "i(vrs)"]}))
+    capacitors = capacitor_figures(printed_steps(run_ngspice(folder, "capacitors", capacitors_deck(header, netlist)),
+                                                 {"capacitors": CAPACITOR_VECTORS}))
     balance = balance_v(dacs["dac1_unit_a"], dacs["rin_ohm"])
     steps = ac_points(printed_steps(run_ngspice(folder, "amplifiers", amplifier_deck(header, netlist, balance)),
                                     AMPLIFIER_STEPS))
@@ -601,11 +726,11 @@ def parameters(run, with_trim=True):
         "corner": run["corner"],
         "seed": run["seed"],
         "period_s": PERIOD_S,
-        "full_scale_v": FULL_SCALE_V,
+        "full_scale_v": run["full_scale_v"],
         "rin_ohm": dacs["rin_ohm"],
-        "c1_f": passives["c1_f"],
+        "c1_f": capacitors["c1_f"],
         "r2_ohm": passives["r2_ohm"],
-        "c2_f": passives["c2_f"],
+        "c2_f": capacitors["c2_f"],
         "rs_ohm": passives["rs_ohm"],
         "cq_f": node["cq_f"],
         "dac1_unit_a": dacs["dac1_unit_a"],

@@ -112,14 +112,69 @@ def test_rin_fails_when_the_input_moves_no_current():
 # ------------------------------------------------------------------------------
 
 def test_passives_from_current():
-    omega = 2 * math.pi * 1e6
-    steps = {"resistors": {"i(vr2)": -blocks.INPUT_STEP_V / 20e3, "i(vrs)": -blocks.INPUT_STEP_V / 4e3},
-             "capacitors": {"imag(i(vc1))": -omega * 4.2e-12, "imag(i(vc2))": -omega * 1.55e-12}}
+    steps = {"resistors": {"i(vr2)": -blocks.INPUT_STEP_V / 20e3, "i(vrs)": -blocks.INPUT_STEP_V / 4e3}}
     figures = blocks.passive_figures(steps)
     assert figures["r2_ohm"] == pytest.approx(20e3)
     assert figures["rs_ohm"] == pytest.approx(4e3)
-    assert figures["c1_f"] == pytest.approx(4.2e-12, rel=1e-6, abs=0)
-    assert figures["c2_f"] == pytest.approx(1.55e-12, rel=1e-6, abs=0)
+
+
+# ------------------------------------------------------------------------------
+# Integrating capacitance
+# ------------------------------------------------------------------------------
+
+def capacitor_steps(cross, same=(0.0, 0.0), second=1.55e-12):
+    """Currents into held virtual grounds for 0.5 V on OUTP and -0.5 V on OUTN.
+
+    cross holds the capacitance from OUTN to VGP and from OUTP to VGN, same
+    that from OUTP to VGP and from OUTN to VGN.
+    """
+    omega = 2 * math.pi * blocks.CAPACITOR_HZ
+    return {"capacitors": {
+        "imag(i(vg1p))": omega * (-0.5 * cross[0] + 0.5 * same[0]),
+        "imag(i(vg1n))": omega * (0.5 * cross[1] - 0.5 * same[1]),
+        "imag(i(vg2p))": -0.5 * omega * second,
+        "imag(i(vg2n))": 0.5 * omega * second,
+    }}
+
+
+def test_capacitance_is_the_mean_of_both_sides():
+    figures = blocks.capacitor_figures(capacitor_steps((4.284e-12, 4.278e-12)))
+    assert figures["c1_f"] == pytest.approx(4.281e-12, rel=1e-9, abs=0)
+    assert figures["c2_f"] == pytest.approx(1.55e-12, rel=1e-9, abs=0)
+
+
+def test_capacitance_to_the_own_side_subtracts():
+    figures = blocks.capacitor_figures(capacitor_steps((4.2e-12, 4.2e-12), same=(0.1e-12, 0.3e-12)))
+    assert figures["c1_f"] == pytest.approx(4.0e-12, rel=1e-9, abs=0)
+
+
+def test_capacitance_of_the_wrong_sign_fails():
+    with pytest.raises(blocks.BlockError):
+        blocks.capacitor_figures(capacitor_steps((-4.2e-12, -4.2e-12)))
+    steps = capacitor_steps((4.2e-12, 4.2e-12))
+    del steps["capacitors"]["imag(i(vg2n))"]
+    with pytest.raises(KeyError):
+        blocks.capacitor_figures(steps)
+
+
+def test_capacitance_of_a_netlist_with_a_known_parasitic(tmp_path):
+    # 4.104 pF a side, 180 fF and 174 fF beside it, 6.8 fF and 5.2 fF to the
+    # own side: 4.104 + 0.177 - 0.006 = 4.275 pF
+    deck = blocks.capacitors_deck(os.path.join(CASES, "capacitors_header.spice"),
+                                  os.path.join(CASES, "capacitors_netlist.spice"),
+                                  os.path.join(CASES, "capacitors_integrator2.spice"))
+    output = blocks.run_ngspice(str(tmp_path), "capacitors", deck)
+    figures = blocks.capacitor_figures(blocks.printed_steps(output, {"capacitors": blocks.CAPACITOR_VECTORS}))
+    assert figures["c1_f"] == pytest.approx(4.275e-12, rel=1e-4, abs=0)
+    assert figures["c2_f"] == pytest.approx(1.55e-12, rel=1e-4, abs=0)
+
+
+def test_capacitance_deck_without_its_integrator_fails(tmp_path):
+    deck = blocks.capacitors_deck(os.path.join(CASES, "capacitors_header.spice"),
+                                  os.path.join(CASES, "capacitors_integrator2.spice"),
+                                  os.path.join(CASES, "capacitors_integrator2.spice"))
+    with pytest.raises(blocks.BlockError):
+        blocks.run_ngspice(str(tmp_path), "capacitors", deck)
 
 
 def amplifier_steps(gain1=2000.0, gbw1=1.2e8, noise=3e-8, out1p=0.95):
@@ -211,14 +266,29 @@ def test_decision_delay_fails_without_a_change():
         blocks.decision_delay_s(time, np.zeros_like(time), [clock], 1.8)
 
 
-def test_driver_delay_counts_from_the_falling_edge():
-    period = 25e-9
-    time, clock, _ = clocked([[1e-9, 1e-9, 1e-9]], period)
-    falling = 2e-9 + period / 2
-    line = np.where(time >= falling + 1.5e-9, 1.8, 0.0)
-    table = {"time": time, "v(clk)": clock, "v(d0)": line, "v(db0)": 1.8 - line,
-             "v(dp0)": line, "v(dpb0)": 1.8 - line}
-    assert blocks.driver_delay_s(table, 1.8) == pytest.approx(1.5e-9, abs=0.02e-9)
+def driver_table(high, switch, period=25e-9):
+    """A buffered clock high for high seconds from 2 ns, and a switch line that moves switch seconds after it rises."""
+    time = np.arange(0, 2.5 * period, 0.01e-9)
+    clock = np.where(((time - 2e-9) % period) < high, 1.8, 0.0)
+    clock[time < 2e-9] = 0.0
+    line = np.where(time >= 2e-9 + switch, 1.8, 0.0)
+    return {"time": time, "v(clki)": clock, "v(d0)": line, "v(db0)": 1.8 - line,
+            "v(dp0)": line, "v(dpb0)": 1.8 - line}
+
+
+def test_driver_delay_counts_from_half_a_period_after_the_buffered_rising_edge():
+    assert blocks.driver_delay_s(driver_table(12.5e-9, 14.0e-9), 1.8) == pytest.approx(1.5e-9, abs=0.02e-9)
+    # a buffered clock high for 12.2 ns: the same driver switches 0.3 ns sooner after sampling
+    assert blocks.driver_delay_s(driver_table(12.2e-9, 13.7e-9), 1.8) == pytest.approx(1.2e-9, abs=0.02e-9)
+
+
+def test_driver_delay_outside_the_half_cycle_fails():
+    with pytest.raises(blocks.BlockError):
+        blocks.driver_delay_s(driver_table(12.5e-9, 12.0e-9), 1.8)
+    table = driver_table(12.5e-9, 14.0e-9)
+    table["v(clk)"] = table.pop("v(clki)")
+    with pytest.raises(Exception):
+        blocks.driver_delay_s(table, 1.8)
 
 
 def test_dac_sweep_rows_become_steps():
@@ -229,6 +299,53 @@ def test_dac_sweep_rows_become_steps():
     assert steps["base"]["i(vg1p)"] == 0.0
     assert steps["unit3"]["i(vg1n)"] == 104.0
     assert steps["swing_down"]["v(vcm)"] == 100.0 * blocks.DAC_VECTORS.index("v(vcm)") + len(blocks.DAC_STEPS) - 1
+
+
+def test_dac_sweep_reads_in_either_direction():
+    names = blocks.DAC_BACK_STEPS
+    table = {"v-sweep": np.arange(len(names), dtype=float)[::-1]}
+    for index, vector in enumerate(blocks.DAC_VECTORS):
+        table[vector] = np.arange(len(names))[::-1] + 100.0 * index
+    steps = blocks.dac_steps(table, names)
+    assert steps["base"]["i(vg1p)"] == 0.0
+    assert steps["unit3"]["i(vg1n)"] == 104.0
+
+
+def test_reversed_dac_table_file_is_read(tmp_path):
+    rows = ["v-sweep i(vg1p)", "2 -3e-5", "1 -2e-5", "0 -1e-5"]
+    (tmp_path / "back.dat").write_text("\n".join(rows) + "\n")
+    table = blocks.read_dac_table(str(tmp_path), "back.dat")
+    assert list(table["v-sweep"]) == [0.0, 1.0, 2.0]
+    assert list(table["i(vg1p)"]) == [-1e-5, -2e-5, -3e-5]
+    (tmp_path / "garbled.dat").write_text("v-sweep i(vg1p)\n0 x\n1 2\n")
+    with pytest.raises(blocks.BlockError):
+        blocks.read_dac_table(str(tmp_path), "garbled.dat")
+    with pytest.raises(blocks.BlockError):
+        blocks.read_dac_table(str(tmp_path), "none.dat")
+
+
+def units(value, changed=None, by=0.0):
+    values = {name: [value] * 7 for name in ("dac1_unit_a", "dac2_unit_a", "eld_unit_a")}
+    if changed:
+        values[changed[0]][changed[1]] *= 1 + by
+    return values
+
+
+def test_two_paths_within_a_hundredth_of_a_percent_pass():
+    assert blocks.check_paths(units(3.5e-6), units(3.5e-6, ("dac1_unit_a", 3), 0.5e-4)) == pytest.approx(0.5e-4, rel=1e-3)
+
+
+@pytest.mark.parametrize("changed", [("dac1_unit_a", 3), ("dac2_unit_a", 0), ("eld_unit_a", 6)])
+def test_two_paths_apart_fail_in_either_order(changed):
+    with pytest.raises(blocks.BlockError, match="solution path"):
+        blocks.check_paths(units(3.5e-6), units(3.5e-6, changed, 1.5e-3))
+    with pytest.raises(blocks.BlockError, match="solution path"):
+        blocks.check_paths(units(3.5e-6, changed, 1.5e-3), units(3.5e-6))
+
+
+def test_two_paths_with_a_dead_unit_fail():
+    with pytest.raises(blocks.BlockError):
+        blocks.check_paths(units(3.5e-6), units(3.5e-6, ("dac2_unit_a", 2), -1.0))
 
 
 def test_dac_sweep_with_a_missing_point_fails():
@@ -266,6 +383,20 @@ def test_balance_carries_the_net_current_of_the_units_on():
     assert blocks.balance_v(units, 20e3) == pytest.approx(2 * 20e3 * 3.3e-6, rel=1e-9, abs=0)
     units = [3.3e-6, 3.5e-6, 3.5e-6, 3.5e-6, 3.5e-6, 3.5e-6, 3.7e-6]
     assert blocks.balance_v(units, 20e3) == pytest.approx(2 * 20e3 * 3.1e-6, rel=1e-9, abs=0)
+
+
+def test_full_scale_comes_from_the_header(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=1.8\n.param vrefp=1.45\n.param vrefn=0.35\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("".join(f".subckt {cell} a b\n.ends\n" for cell in blocks.LEAF_CELLS))
+    for name, value in (("SIGNOFF_DIR", str(tmp_path)), ("SIGNOFF_HEADER", str(header)),
+                        ("SIGNOFF_NETLIST", str(netlist)), ("SIGNOFF_VDD", "1.8"), ("SIGNOFF_TEMP", "27")):
+        monkeypatch.setenv(name, value)
+    assert blocks.environment()["full_scale_v"] == pytest.approx(1.1)
+    header.write_text(".param vdd=1.8\n.param vrefp=1.45\n")
+    with pytest.raises(blocks.BlockError, match="full scale"):
+        blocks.environment()
 
 
 def test_balance_fails_without_seven_units():
