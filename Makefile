@@ -10,7 +10,7 @@ CORNER  ?= tt
 JOBS    ?= 8
 CROSSED := ff_1v62_hot,ss_1v98_cold,ss_low_rc,ff_high_rc,sf,fs
 
-.PHONY: all convert layout unit signoff test crossed mismatch offsets power model plots clean
+.PHONY: all convert layout unit signoff test crossed mismatch offsets power model plots alias codes clean
 
 all: convert
 
@@ -75,6 +75,29 @@ power: layout
 plots:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
 	$(PYTHON) doc/datasheet/plots.py build/signoff/modulator
+
+# ------------------------------------------------------------------------------
+# Recorded runs of the loop model's checks
+# ------------------------------------------------------------------------------
+
+# in-band images of tones at fs - f, fs + f and 2 fs - f against the tones
+# themselves, on the model with its noise off and block parameters without
+# mismatch at tt and ss_hot
+ALIAS_RUN := build/sweeps/alias_params/spec/model
+alias: layout
+	signoff sim signoff/modulator.toml model --corner tt,ss_hot --samples 0 -j $(JOBS) \
+	    --out build/sweeps/alias_params
+	$(PYTHON) benches/alias.py build/sweeps/alias $(ALIAS_RUN)/tt/params.json $(ALIAS_RUN)/ss_hot/params.json
+
+# model against transistor codes at -1/4 of full scale at ff_cold
+CODES_DC := build/sweeps/codes_dc/spec/dc/ff_cold_dc_input_-0.25
+codes: layout
+	signoff sim signoff/modulator.toml dc --corner ff_cold --at dc_input=-0.25 -j $(JOBS) \
+	    --out build/sweeps/codes_dc
+	signoff sim signoff/modulator.toml model --corner ff_cold --samples 0 -j $(JOBS) \
+	    --out build/sweeps/codes_model
+	$(PYTHON) benches/code_sequence.py $(CODES_DC) build/sweeps/codes_model/spec/model/ff_cold/params.json \
+	    build/sweeps/codes
 
 clean:
 	rm -rf build
