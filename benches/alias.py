@@ -20,8 +20,9 @@ TONE_BINS = (92, 512)          # 112.3 kHz and the 625 kHz band edge at 32768 cy
 INPUTS = (("f", 0, 1), ("fs - f", 1, -1), ("fs + f", 1, 1), ("2 fs - f", 2, -1))
 FLOOR_BINS = 40                # either side of the tone for its floor
 FLOOR_MARGIN_DB = 10.0         # a tone closer than this to its floor is not measured
+LONGER = 4                     # an image too close to its floor is run again this many times longer
 WORKERS = 2                    # model runs at once
-HEADER = ("corner", "tone_hz", "input", "input_hz", "level_dbfs", "floor_dbfs", "rejection_db")
+HEADER = ("corner", "tone_hz", "input", "input_hz", "cycles", "level_dbfs", "floor_dbfs", "rejection_db")
 
 
 # ------------------------------------------------------------------------------
@@ -64,32 +65,48 @@ def rejection(direct_dbfs, level_dbfs, floor, margin=FLOOR_MARGIN_DB):
     return direct_dbfs - (floor + margin), False
 
 
-def measure(params, folder, tone_bin, cycles=RECORD_CYCLES, amplitude_dbfs=AMPLITUDE_DBFS, workers=WORKERS):
-    """Rows of one tone: the tone itself, then each image, with the model's noise off."""
+def measure(params, folder, tone_bin, cycles=RECORD_CYCLES, amplitude_dbfs=AMPLITUDE_DBFS, workers=WORKERS,
+            longer=LONGER):
+    """Rows of one tone: the tone itself, then each image, with the model's noise off.
+
+    An image that lies within FLOOR_MARGIN_DB of its floor is run once more
+    on a record longer times as long, which lowers the floor by 10 log10(longer)
+    dB or more, and is given as a bound only if it is still too close.
+    """
     params = model_run.check_params(params)
     rate = model_run.sample_rate_hz(params)
     tone_hz = tone_bin * rate / cycles
     model_run.compile_model(folder)
 
-    def one(name, multiple, sign):
+    def one(name, multiple, sign, length):
         frequency = input_hz(rate, tone_hz, multiple, sign)
-        label = f"{params['corner']}_{tone_bin}_{multiple}_{'minus' if sign < 0 else 'plus'}"
-        codes = model_run.sine_codes(params, folder, amplitude_dbfs, frequency, cycles, noise=False, name=label)
-        return name, frequency, spectrum.tone_db(codes, rate, tone_hz), floor_dbfs(codes, rate, tone_hz)
+        label = f"{params['corner']}_{tone_bin}_{multiple}_{'minus' if sign < 0 else 'plus'}_{length}"
+        codes = model_run.sine_codes(params, folder, amplitude_dbfs, frequency, length, noise=False, name=label)
+        return {"input": name, "input_hz": frequency, "cycles": length,
+                "level_dbfs": spectrum.tone_db(codes, rate, tone_hz), "floor_dbfs": floor_dbfs(codes, rate, tone_hz)}
 
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        runs = list(pool.map(lambda entry: one(*entry), INPUTS))
-    direct = runs[0][2]
+    def run_all(entries):
+        with ThreadPoolExecutor(max_workers=workers) as pool:
+            return list(pool.map(lambda entry: one(*entry), entries))
+
+    runs = run_all([(name, multiple, sign, cycles) for name, multiple, sign in INPUTS])
+    direct = runs[0]["level_dbfs"]
     if abs(direct - amplitude_dbfs) > 1.0:
         raise BenchError(f"the tone itself reads {direct:.2f} dBFS, not about {amplitude_dbfs:g}")
+    close = [index for index, run in enumerate(runs[1:], start=1)
+             if not rejection(direct, run["level_dbfs"], run["floor_dbfs"])[1]]
+    if longer > 1 and close:
+        again = run_all([(*INPUTS[index], cycles * longer) for index in close])
+        for index, run in zip(close, again):
+            runs[index] = run
+
     rows = []
-    for name, frequency, level, floor in runs:
-        if name == "f":
+    for run in runs:
+        if run["input"] == "f":
             figure, measured = None, True
         else:
-            figure, measured = rejection(direct, level, floor)
-        rows.append({"corner": params["corner"], "tone_hz": tone_hz, "input": name, "input_hz": frequency,
-                     "level_dbfs": level, "floor_dbfs": floor, "rejection_db": figure, "measured": measured})
+            figure, measured = rejection(direct, run["level_dbfs"], run["floor_dbfs"])
+        rows.append(dict(run, corner=params["corner"], tone_hz=tone_hz, rejection_db=figure, measured=measured))
     return rows
 
 
@@ -105,7 +122,7 @@ def format_rows(rows):
         else:
             figure = f"{row['rejection_db']:.1f}" if row["measured"] else f">{row['rejection_db']:.1f}"
         cells = [row["corner"], f"{row['tone_hz']:.1f}", row["input"], f"{row['input_hz']:.1f}",
-                 f"{row['level_dbfs']:.1f}", f"{row['floor_dbfs']:.1f}", figure]
+                 str(row["cycles"]), f"{row['level_dbfs']:.1f}", f"{row['floor_dbfs']:.1f}", figure]
         lines.append("  ".join(f"{cell:>12}" for cell in cells))
     return "\n".join(lines) + "\n"
 

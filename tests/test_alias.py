@@ -83,9 +83,9 @@ def test_floor_of_a_garbled_record_fails():
 
 
 def test_table_marks_a_bound():
-    rows = [{"corner": "tt", "tone_hz": 112304.7, "input": "f", "input_hz": 112304.7, "level_dbfs": -6.0,
-             "floor_dbfs": -140.0, "rejection_db": None, "measured": True},
-            {"corner": "tt", "tone_hz": 112304.7, "input": "2 fs - f", "input_hz": 79887695.3,
+    rows = [{"corner": "tt", "tone_hz": 112304.7, "input": "f", "input_hz": 112304.7, "cycles": 32768,
+             "level_dbfs": -6.0, "floor_dbfs": -140.0, "rejection_db": None, "measured": True},
+            {"corner": "tt", "tone_hz": 112304.7, "input": "2 fs - f", "input_hz": 79887695.3, "cycles": 131072,
              "level_dbfs": -138.0, "floor_dbfs": -140.0, "rejection_db": 124.0, "measured": False}]
     lines = alias.format_rows(rows).splitlines()
     assert lines[0].split()[-1] == "rejection_db"
@@ -99,12 +99,22 @@ def test_table_marks_a_bound():
 
 def test_images_near_the_clock_are_rejected_on_the_model(tmp_path):
     params = model_run.load_params(NOMINAL)
-    rows = alias.measure(params, str(tmp_path), 6, cycles=2048)
+    rows = alias.measure(params, str(tmp_path), 6, cycles=2048, longer=1)
     assert [row["input"] for row in rows] == ["f", "fs - f", "fs + f", "2 fs - f"]
+    assert [row["cycles"] for row in rows] == [2048] * 4
     assert rows[0]["level_dbfs"] == pytest.approx(-6.0, abs=0.1)
     for row in rows[1:]:
         assert row["rejection_db"] > 75
         assert row["level_dbfs"] < -100
+
+
+def test_an_image_at_its_floor_is_run_again_longer(tmp_path):
+    # at 2048 cycles every image of bin 6 lies within 10 dB of its floor
+    params = model_run.load_params(NOMINAL)
+    rows = alias.measure(params, str(tmp_path), 6, cycles=2048, longer=2)
+    assert rows[0]["cycles"] == 2048
+    assert all(row["cycles"] == 4096 for row in rows[1:])
+    assert all(row["level_dbfs"] < -100 for row in rows[1:])
 
 
 def test_command_without_parameters_fails(tmp_path):
