@@ -240,9 +240,10 @@ def sine_codes(params, folder, amplitude_dbfs, frequency_hz, cycles, noise=True,
                name="sine"):
     """Output codes, (2 n - 7) / 7, of the cycles that follow settle_cycles on one sine.
 
-    With noise False the input noise density is set to zero for this run.
+    params is a parameter set or the path of its params.json. With noise
+    False the input noise density is set to zero for this run.
     """
-    params = check_params(params)
+    params = load_params(params) if isinstance(params, (str, os.PathLike)) else check_params(params)
     if isinstance(cycles, bool) or not isinstance(cycles, int) or cycles < 1:
         raise BenchError(f"cycles must be a positive whole number, not {cycles!r}")
     if isinstance(settle_cycles, bool) or not isinstance(settle_cycles, int) or settle_cycles < 0:

@@ -178,6 +178,14 @@ def test_sine_codes_hold_the_tone_at_its_level(nominal, folder):
     assert spectrum.tone_db(codes, 40e6, LONG_SINE_HZ) == pytest.approx(-3.0, abs=0.1)
 
 
+def test_sine_codes_read_a_parameter_file(nominal, folder):
+    from_file = model_run.sine_codes(NOMINAL, folder, -6.0, LONG_SINE_HZ, 128, noise=False, settle_cycles=16)
+    from_set = model_run.sine_codes(nominal, folder, -6.0, LONG_SINE_HZ, 128, noise=False, settle_cycles=16)
+    assert list(from_file) == list(from_set)
+    with pytest.raises(BenchError):
+        model_run.sine_codes(NOMINAL + ".missing", folder, -6.0, LONG_SINE_HZ, 128)
+
+
 def test_sine_codes_without_noise_repeat_and_with_noise_differ(nominal, folder):
     loud = copy.deepcopy(nominal)
     loud["noise_v_rthz"] = 1e-5
