@@ -73,7 +73,7 @@ def model_codes(params, folder, dc_input, first, count):
 
 
 def report(transistor, model, dc_input, corner):
-    lines = [f"DC input {dc_input:+.4f} of full scale, corner {corner}, {len(transistor)} cycles", "",
+    lines = [f"DC input {dc_input:+.4f} of full scale, corner {corner}, {sum(transistor['histogram'])} cycles", "",
              f"{'ones':>6}  {'code':>8}  {'transistors':>12}  {'model':>6}"]
     for level in range(UNITS + 1):
         lines.append(f"{level:>6}  {(2 * level - UNITS) / UNITS:>8.4f}  {transistor['histogram'][level]:>12}  "
