@@ -32,8 +32,8 @@ OFFSET_RESOLUTION_V = 0.004    # two decisions a comparator, against 125 mV betw
 FATAL_TEXT = ("timestep too small", "singular matrix", "no convergence", "error")
 CAPACITOR_HZ = 1e6             # C1 and C2 read here
 PATH_TOLERANCE = 1e-4          # DAC unit currents of the two sweep directions, relative
-# Source stepping at once. The default tries dynamic gmin stepping first, which
-# fails on these decks, and its fallback moved DAC unit currents by 0.12 to 0.19%.
+# Source stepping at once. Dynamic gmin stepping, the default, fails on these
+# decks, and the DAC currents then depend on which fallback ends the solve.
 OPERATING_POINT = ".option gminsteps=0"
 LEAF_CELLS = ("integrator1", "ota2", "dac2_unit", "eld_unit", "bias", "clock_buffer", "retime_flop",
               "comparator", "trim_dac", "quantizer_ladder", "quantizer_bias")
