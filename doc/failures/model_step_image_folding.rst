@@ -26,7 +26,10 @@ filter.
 The first integrator integrates the tone exactly over each step, whatever
 its length, from the tone's phase at the start of the step (the response of
 its two-pole system to a exp(j w t) in closed form). The DC level, the noise
-and the DAC currents are constant over a step and were already exact. On the
-nominal parameters the 2 fs - 112 kHz image now lies 116 dB below the tone,
-and the first integrator's output matches an LSODA solution of the loop on
-that tone within 2e-8 V, against 4e-5 V before.
+and the DAC currents are constant over a step and were already exact. The
+first integrator's output now matches an LSODA solution of the loop on that
+tone within 2e-8 V, against 4e-5 V before. In `make alias` (commit 8d011e0
+with the longer record of commit d0e2c0b, model, block parameters at tt
+without mismatch) the 2 fs - 112 kHz image lies below the noise floor of a
+131072-cycle record, more than 118 dB under the tone, and the fs - f image
+106 dB under it.
