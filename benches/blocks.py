@@ -32,8 +32,9 @@ OFFSET_RESOLUTION_V = 0.004    # two decisions a comparator, against 125 mV betw
 FATAL_TEXT = ("timestep too small", "singular matrix", "no convergence", "error")
 CAPACITOR_HZ = 1e6             # C1 and C2 read here
 PATH_TOLERANCE = 1e-4          # DAC unit currents of the two sweep directions, relative
-# Source stepping at once. Dynamic gmin stepping, the default, fails on these
-# decks, and the DAC currents then depend on which fallback ends the solve.
+# Source stepping at once, where the deck has no open-loop amplifier. The DAC
+# and amplifier decks keep ngspice's default gmin stepping: with mismatch,
+# source stepping put DAC2 units 2 to 3% off (tt, seeds 1 and 2).
 OPERATING_POINT = ".option gminsteps=0"
 LEAF_CELLS = ("integrator1", "ota2", "dac2_unit", "eld_unit", "bias", "clock_buffer", "retime_flop",
               "comparator", "trim_dac", "quantizer_ladder", "quantizer_bias")
@@ -223,7 +224,7 @@ def dac_deck(header, netlist):
     ]
     lines += [f"xd2u{k} d{k} db{k} d{k} db{k} vg2p vg2n vbp vbpc vbn vbnc vdd 0 dac2_unit" for k in range(UNITS)]
     lines += [f"xeld{k} d{k} db{k} d{k} db{k} ep en vbpe vbpce vbne vbnce vdd 0 eld_unit" for k in range(UNITS)]
-    lines += ["", OPERATING_POINT, "", ".control", "set num_threads=1", "option numdgt=12",
+    lines += ["", ".control", "set num_threads=1", "option numdgt=12",
               "set wr_singlescale", "set wr_vecnames",
               f"dc vsel 0 {len(DAC_STEPS) - 1} 1",
               f"wrdata dacs.dat {' '.join(DAC_VECTORS)}",
@@ -511,7 +512,7 @@ def amplifier_deck(header, netlist, balance):
     lines += [f"xeld{k} {a} {b} {a} {b} qp qn vbpe vbpce vbne vbnce vdd 0 eld_unit"
               for k, (a, b) in enumerate(zip(on.split(), off.split()))]
     lines += [
-        "", OPERATING_POINT, "",
+        "",
         ".control", "set num_threads=1", "set numdgt=12",
         "op", "echo step levels", f"print {' '.join(AMPLIFIER_STEPS['levels'])}",
         AC_SWEEP, "echo step ac", f"print {' '.join(AMPLIFIER_STEPS['ac'])}",
@@ -706,16 +707,8 @@ def parameters(run, with_trim=True):
         back = unit_currents(dac_steps(read_dac_table(folder, "dacs_back.dat"), DAC_BACK_STEPS))
     except waveform.BenchError as error:
         raise BlockError(f"dacs: {error}")
-    # With mismatch the two paths have differed by up to 0.74% (tt, seed 2),
-    # which is an open fault of this testbench, so only runs without mismatch
-    # are held to the tolerance and the others print the difference.
-    if run["seed"]:
-        path_difference = check_paths(dacs, back, tolerance=1.0)
-        print(f"DAC unit currents of the two solution paths differ by up to {100 * path_difference:.5f}% "
-              "(mismatch, not judged)", file=sys.stderr)
-    else:
-        path_difference = check_paths(dacs, back)
-        print(f"DAC unit currents of the two solution paths within {100 * path_difference:.5f}%", file=sys.stderr)
+    path_difference = check_paths(dacs, back)
+    print(f"DAC unit currents of the two solution paths within {100 * path_difference:.5f}%", file=sys.stderr)
     passives = passive_figures(printed_steps(run_ngspice(folder, "passives", passives_deck(header)),
                                              {"resistors": ["i(vr2)", "i(vrs)"]}))
     capacitors = capacitor_figures(printed_steps(run_ngspice(folder, "capacitors", capacitors_deck(header, netlist)),
