@@ -12,8 +12,11 @@ of the longest run) and reported only faults that they could show with a
 failing case. A second reading of the plan added case R9, and the first
 transistor runs added R10. A review of the first transistor netlist, its cells
 and testbenches, added R11 to R17, and the repaired testbenches and the
-crossed-corner run added R18 and R19. Every finding below has a test or run in the
-project that covers it.
+crossed-corner run added R18 and R19. A review of the model, the controller
+and the drawn first integrator, which ran the model beside an independent
+behavioural loop, added R20 to R28 and R34. Every finding below has a test or
+run in the project that covers it, except R21, R23 and R34, which stand open
+with their reasons until the circuit work that fixes them.
 
 2. Findings
 ===========
@@ -243,3 +246,113 @@ or run that covers it.
        decision delay and offset after trim, and row ``model_agreement``
        compares it with the transistors, which carry this memory (0.16% of
        full scale at worst).
+   * - R20
+     - The controller had only run against the model's quantizer, where a
+       TEST decision is exact. The transistor trim testbench searched codes
+       in Python with ideal sources behind Rs and no ELD units, so the chain
+       of controller, TRIM pins, trim DACs, latches and CMP back to the
+       controller had never run on transistors.
+     - high
+     - The ``endtoend`` testbench runs ``modulator_digital`` in Icarus
+       through ngspice's d_cosim with the whole transistor modulator. CLK,
+       TEST and reset have real edges and source impedances, and the bridges
+       have 150 to 300 ps of delay. A host in the testbench reads the frame
+       on SOUT after DONE and drives the codes back on the trim pins, then
+       TEST falls and a 128-cycle window converts +1/4 of full scale.
+     - Rows ``endtoend_frame``, ``endtoend_codes`` and ``endtoend_dc`` at tt
+       with mismatch seed 1; ``make endtoend`` at ss_cold and ff_hot with
+       seeds 1 and 2.
+   * - R21
+     - The DAC1 stacks are common-centroid in geometry only. In a saturated
+       series stack the drain-side device dominates, and the dominant devices
+       sit in index order, so a linear gradient is only about 80% cancelled.
+     - medium
+     - Open. Each stack level is to be common-centroid on its own when the
+       first integrator is redrawn around its capacitor bank.
+     - Open: a gradient run of the extracted DAC1 array, with the redrawn
+       integrator.
+   * - R22
+     - The model took C1 from the schematic line, but the extracted
+       integrator carries 174 to 180 fF from each output to the opposite
+       virtual ground beside the MIMs, about +4.3% of C1.
+     - medium
+     - C1 and C2 are measured by an AC run on the whole integrator of the
+       netlist that the testbench simulates, with the virtual grounds held.
+       At tt the extracted C1 is 4.275 pF against 4.104 pF drawn.
+     - Unit test on a small netlist with a known parasitic; the model
+       parameters of every ``model`` and ``agree`` run.
+   * - R23
+     - OTA1's stability rows are judged with its outputs near VCM. In
+       conversion it swings 0.30 to 0.35 V a side, which moves its driver
+       current and second pole; a hand estimate gives about 51 degrees at the
+       swing extreme.
+     - medium
+     - Open. The amplifier testbench is to judge the loop gains at rest and
+       at both swing extremes, with the circuit margins work.
+     - Open: ``ota1_pm``, ``ota1_ugbw`` and ``ota1_cm_pm`` at three output
+       levels.
+   * - R24
+     - The controller's constraints gave DOUT an arrival of 1.0 ns after the
+       falling edge, where the macro's DAC driver takes 1.61 ns at tt and
+       more at ss.
+     - medium
+     - The input delay is the slowest switch line's delay from the falling
+       edge at the CLK pin (2.71 ns at ss_hot) plus 0.93 ns for up to 300 um
+       of met2 route, 3.7 ns in all. The fastest edge (0.47 ns at ff_hot)
+       sets the minimum.
+     - Rows ``flow_setup_slack`` and ``flow_hold_slack`` with the new delay.
+   * - R25
+     - The model held the input over each of 64 steps a period, but the step
+       that holds the DAC switching instant was split in two, so the held
+       steps were unequal. That folded an image near 2 fs onto f with 97 dB
+       of rejection, where the loop gives about 115 dB.
+     - medium
+     - The first integrator integrates the input in closed form over each
+       step, whatever its length.
+     - Unit test of the loop against an ODE solution on a 2 fs - f tone;
+       ``make alias``, where the 2 fs - f image of a 112 kHz tone lies under
+       the floor of a 131072-cycle record (more than 118 dB).
+   * - R26
+     - The model sampled at the CLK pin and its DAC delay was measured from
+       the pin through the clock buffer, while the comparators sample on the
+       buffered clock, so the loop delay was counted long by the buffer.
+     - medium
+     - Both delays are read against the buffered clock (CLKI), which carries
+       an estimate of the comparators' clock load. At tt the DAC delay fell
+       from 1.646 ns to 1.463 ns and the decision delay from 1.13 ns to
+       0.87 ns.
+     - Model parameters; ``make codes``, the code histogram of the model
+       against the transistors at ff_cold and -1/4 of full scale.
+   * - R27
+     - The trim testbench's libngspice session ran without the compatibility
+       mode of signoff's decks, so a seed drew other mismatch there than in
+       every other testbench.
+     - medium
+     - The session sets the same compatibility mode before it reads the
+       netlist.
+     - Row ``comparator_offset`` and ``make offsets`` on the corrected
+       session.
+   * - R28
+     - Without mismatch, changing only the operating-point path of the
+       model's DAC testbench moved unit 3 of each DAC by 0.12 to 0.19% and
+       the model's SNDR by 1.2 dB.
+     - medium
+     - The DAC testbench solves its unit points a second time in reverse from
+       the railed amplifiers, and the run fails when any unit current
+       differs between the two paths by more than 0.01%. The DAC and
+       amplifier testbenches still go through failed dynamic gmin stepping,
+       because source stepping at once moved DAC2 units by 2 to 3% under
+       mismatch.
+     - The two-path check in every ``model`` and ``agree`` run; rows
+       ``dac1_unit_sigma`` and ``model_sndr``.
+   * - R34
+     - The model agreed with the transistors only on the DC transfer. A
+       2048-cycle transistor run on a -3 dBFS sine at ss_cold gave about
+       2 dB less SNDR than the model with its noise off, with a second
+       harmonic near -76 dBc where the model has about -98 dBc.
+     - high
+     - Open. The even-order mechanism is to be found on transistors and
+       fixed with the circuit margins work. ``make longsine`` records both
+       views.
+     - Open: ``make longsine`` at tt and ss_cold, SNDR within 1.5 dB and
+       second and third harmonics within 6 dB of the model.
