@@ -264,6 +264,11 @@ EXIT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_int, ctypes.c_bool, ctypes.c_bool
 
 FATAL_TEXT = ("timestep too small", "error", "singular matrix", "no convergence")
 
+# A shared-library session reads no .spiceinit, so it gets signoff's settings
+# here. Without HSPICE compatibility the kit's mismatch draws differ from a
+# plain deck's for the same seed.
+SESSION_SETTINGS = ("set ngbehavior=hsa", "set ng_nomodcheck", "set num_threads=1")
+
 
 class Ngspice:
     """One ngspice session in this process, so models load only once."""
@@ -278,6 +283,8 @@ class Ngspice:
         self._callbacks = (SEND_CHAR(self._text), SEND_STAT(self._status), EXIT(self._exit))
         self.library.ngSpice_Init(self._callbacks[0], self._callbacks[1], self._callbacks[2],
                                   None, None, None, None)
+        for setting in SESSION_SETTINGS:
+            self.command(setting)
 
     def _text(self, text, _id, _user):
         line = text.decode(errors="replace")

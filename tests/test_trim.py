@@ -263,3 +263,18 @@ def test_report_marks_untrimmed_offsets_not_measured():
     text = trim.report([8] * 7, trimmed_points, np.full(7, np.nan), centres, 1.0)
     assert "nan" in text.splitlines()[3]
     assert "1.00" in text.splitlines()[2]
+
+
+# ------------------------------------------------------------------------------
+# Session
+# ------------------------------------------------------------------------------
+
+def test_session_takes_the_compatibility_mode_of_plain_decks(tmp_path):
+    path = tmp_path / "divider.cir"
+    path.write_text("divider\nv1 a 0 1\nr1 a b 1k\nr2 b 0 1k\n.end\n")
+    spice = trim.Ngspice(str(tmp_path / "session.log"))
+    spice.command(f"source {path}")
+    spice.log.flush()
+    log = (tmp_path / "session.log").read_text()
+    assert "Compatibility modes selected: hs a" in log
+    assert "No compatibility mode" not in log
