@@ -179,8 +179,9 @@ def deck(header, netlist, quantizer=QUANTIZER, extra_saves=()):
         "* temperature. At the default reltol one switching point moved by 3.5 mV",
         "* (tt, 1.62 V, 125 C), so the tighter reltol stays. Spice3 gmin stepping",
         "* finds the operating point in about 200 iterations where the default",
-        "* took 2000. KLU is left out because, with the TEST ties closed, it",
-        "* failed to converge at every step longer than about 100 ps.",
+        "* took 2000. The search in TEST runs on the sparse solver, because KLU",
+        "* failed to converge at every step longer than about 100 ps with the",
+        "* TEST ties closed. The run switches to KLU when it moves.",
         f".param vdd={SEARCH_VDD}",
         f".temp {SEARCH_TEMP}",
         ".option noinit reltol=3e-4 gminsteps=5",
@@ -342,6 +343,7 @@ class Bench:
         self.spice.command(f"alterparam vdd={vdd}")
         self.spice.command("reset")
         self.spice.command(f"option temp={temp}")
+        self.spice.command("option klu")
         self.vdd = vdd
         self.cycle = None
         self.levels = {}

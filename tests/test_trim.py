@@ -278,3 +278,22 @@ def test_session_takes_the_compatibility_mode_of_plain_decks(tmp_path):
     log = (tmp_path / "session.log").read_text()
     assert "Compatibility modes selected: hs a" in log
     assert "No compatibility mode" not in log
+
+
+class RecordingSpice:
+    def __init__(self):
+        self.commands = []
+
+    def command(self, text):
+        self.commands.append(text)
+
+
+def test_move_switches_to_klu_after_supply_and_temperature():
+    spice = RecordingSpice()
+    bench = trim.Bench(spice)
+    bench.test(True)
+    bench.half(True)
+    bench.codes([8] * 7)
+    assert not any("klu" in command for command in spice.commands)
+    bench.move(1.62, 125)
+    assert spice.commands[-4:] == ["alterparam vdd=1.62", "reset", "option temp=125", "option klu"]
