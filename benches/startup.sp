@@ -109,15 +109,16 @@ XELD6 d db d db qp qn vbpe vbpce vbne vbnce vdd 0 eld_unit
 * times as long as the default solver over the supply ramp, and longer after it.
 
 * ------------------------------------------------------------------------------
-* Run, 12.5 us
+* Run, 6 us
 * ------------------------------------------------------------------------------
-* The run is long enough to show a settling time of 10.6 us after the supply
-* reaches 90%, with 1 us of hold behind it. startup_post.py reads startup.dat
-* and prints every figure.
+* The run is long enough to show a settling time of 4.1 us after the supply
+* reaches 90%, with 1 us of hold behind it, twice the 2 us limit. A current
+* that settles later reads as never settling. startup_post.py reads
+* startup.dat and prints every figure.
 .control
 set num_threads=1
 save v(vdd) v(vrefp) v(vrefn) v(xbias.bottom) v(vcm) v(out1p) v(out1n) v(out2p) v(out2n) i(vsrc1) i(vsnk1) i(vsrc2) i(vsnk2) i(vsrce) i(vsnke)
-tran 1n 12.5u 0 2n
+tran 1n 6u 0 2n
 set wr_singlescale
 set wr_vecnames
 wrdata startup.dat v(vdd) v(vrefp) v(vrefn) v(xbias.bottom) v(vcm) v(out1p) v(out1n) v(out2p) v(out2n) i(vsrc1) i(vsnk1) i(vsrc2) i(vsnk2) i(vsrce) i(vsnke)

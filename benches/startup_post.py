@@ -20,7 +20,7 @@ CYCLE = 25e-9
 STEP = 1e-9
 BAND = 0.01
 HOLD = 1e-6
-LONGEST = 10e-6
+LONGEST = 4e-6
 NEVER = 1000.0
 
 # unit, its ammeters and its nominal current
@@ -93,7 +93,7 @@ def figures(table):
     time = column(table, "time")
     start = supply_time(time, column(table, "v(vdd)"))
     if time[-1] - HOLD - start < LONGEST:
-        raise BenchError("run is too short to see a settling time of 10 us")
+        raise BenchError(f"run is too short to see a settling time of {LONGEST * 1e6:g} us")
 
     results = {}
     worst = -np.inf

@@ -17,7 +17,7 @@ import waveform  # noqa: E402
 
 VDD = 1.8
 STEP = 0.5e-9
-STOP = 12.5e-6
+STOP = 6e-6
 RAMP = 1e-6
 SUPPLY_90 = 0.9e-6
 CYCLE = 25e-9
@@ -86,9 +86,9 @@ def test_edge_kicks_average_out():
     assert result["eld_source_ua"] == pytest.approx(5.86, rel=1e-3)
 
 
-def test_ten_microseconds_is_seen():
-    result = startup_post.figures(make_table({"i(vsrc2)": 10.9e-6}))
-    assert result["bias_settle_us"] == pytest.approx(10.0, abs=0.03)
+def test_four_microseconds_is_seen():
+    result = startup_post.figures(make_table({"i(vsrc2)": 4.9e-6}))
+    assert result["bias_settle_us"] == pytest.approx(4.0, abs=0.03)
 
 
 def test_never_settles():
@@ -100,7 +100,7 @@ def test_never_settles():
 
 
 def test_late_settling_counts_as_never():
-    result = startup_post.figures(make_table({"i(vsnke)": 12.0e-6}))
+    result = startup_post.figures(make_table({"i(vsnke)": 5.5e-6}))
     assert result["eld_sink_settle_us"] == 1000
 
 
@@ -152,7 +152,7 @@ def test_missing_column_fails():
 
 def test_short_run_fails():
     with pytest.raises(waveform.BenchError):
-        startup_post.figures(make_table(stop=11.5e-6))
+        startup_post.figures(make_table(stop=5.8e-6))
 
 
 def run_main(folder):
