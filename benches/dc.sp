@@ -16,7 +16,8 @@ dc testbench of the whole modulator
 * the operating point with the clock low, so the bias is settled and the
 * integrators may rest at a rail. The loop leaves the rail within 20 cycles
 * at every corner, and the 128-code window opens 40 cycles after the first
-* clock edge. Power-up is the startup testbench's.
+* clock edge. The run ends 0.5 ns after the window closes at 4.2995 us.
+* Power-up is the startup testbench's.
 .param tcycle=25n
 .param t_clock=0.1u
 .param t_sample=1.0995u
@@ -67,7 +68,7 @@ Xmod vdd 0 vrefp vrefn inp inn clk test half
 .control
 set num_threads=1
 save v(vdd) v(vrefp) v(vrefn) i(vdd) i(vrefp_src) i(vrefn_src) v(vcm) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(xmod.out1p) v(xmod.out1n) v(xmod.out2p) v(xmod.out2n)
-tran 0.1n 4.35u 0 2n
+tran 0.1n 4.30u 0 2n
 let out1p = v(xmod.out1p)
 let out1n = v(xmod.out1n)
 let out2p = v(xmod.out2p)

@@ -120,6 +120,27 @@ def test_short_run_fails():
         dc_post.figures(table, params())
 
 
+def test_deck_run_covers_window():
+    text = (ROOT / "benches/dc.sp").read_text()
+    deck = waveform.read_params(text)
+    stop = [line.split()[2] for line in text.splitlines() if line.lower().startswith("tran ")]
+    assert len(stop) == 1
+    times = dc_post.sample_times(deck)
+    window_end = times[0] + deck["tcycle"] * len(times)
+    assert window_end == pytest.approx(4.2995e-6)
+    assert window_end <= waveform.spice_number(stop[0]) < window_end + deck["tcycle"]
+
+
+def test_window_ending_with_run_is_inside():
+    table = make_table([4] * (COUNT + 2))
+    end = FIRST + PERIOD * COUNT
+    keep = table["time"] <= end + 1e-12
+    for name in table:
+        table[name] = table[name][keep]
+    assert table["time"][-1] == pytest.approx(end)
+    assert dc_post.figures(table, params())["mean_code"] == pytest.approx(1 / 7)
+
+
 def run_main(folder):
     env = dict(os.environ, SIGNOFF_DIR=str(folder))
     return subprocess.run([sys.executable, str(ROOT / "benches/dc_post.py")], env=env,
