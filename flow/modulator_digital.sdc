@@ -47,9 +47,17 @@ set_load 0.020 [all_outputs]
 set_input_delay -clock clk -max 2.0 $comparators
 set_input_delay -clock clk -min 0.3 $comparators
 
-# DOUT comes from the macro's retiming flip-flops, which load on the falling edge.
-set_input_delay -clock clk -clock_fall -max 1.0 $retimed
-set_input_delay -clock clk -clock_fall -min 0.2 $retimed
+# DOUT is the macro's DAC switch line D, which changes after the falling edge.
+# The slowest switch line crosses mid-rail 2.71 ns after the falling edge at
+# the CLK pin (ss_hot, 100 fF a line in the block simulation). D falls through
+# a weak pull-down on purpose, so any route to this block slows it by about
+# 20 ps a femtofarad. The block must sit within 300 um of met2 of the DOUT
+# pins. That route (270 Ohm and 45 fF) and a 2 fF input add 0.93 ns at
+# ss_hot, which gives 3.64 ns. A longer route needs a buffer in the macro,
+# because it also delays the DAC switching. The fastest edge is the rise of
+# D, 0.47 ns at ff_hot and 0.49 ns at ff_cold, and a route only delays it.
+set_input_delay -clock clk -clock_fall -max 3.7  $retimed
+set_input_delay -clock clk -clock_fall -min 0.45 $retimed
 
 # TEST is synchronised in the block, and the trim pins are static in use. RST_N
 # is released by the chip's own reset synchroniser on this clock. All three are
