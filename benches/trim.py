@@ -179,8 +179,9 @@ def deck(header, netlist, quantizer=QUANTIZER, extra_saves=()):
         "* temperature. At the default reltol one switching point moved by 3.5 mV",
         "* (tt, 1.62 V, 125 C), so the tighter reltol stays. Spice3 gmin stepping",
         "* finds the operating point in about 200 iterations where the default",
-        "* took 2000. KLU is left out because, with the TEST ties closed, it",
-        "* failed to converge at every step longer than about 100 ps.",
+        "* took 2000. The search in TEST runs on the sparse solver, because KLU",
+        "* failed to converge at every step longer than about 100 ps with the",
+        "* TEST ties closed. The run switches to KLU when it moves.",
         f".param vdd={SEARCH_VDD}",
         f".temp {SEARCH_TEMP}",
         ".option noinit reltol=3e-4 gminsteps=5",
@@ -264,6 +265,11 @@ EXIT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_int, ctypes.c_bool, ctypes.c_bool
 
 FATAL_TEXT = ("timestep too small", "error", "singular matrix", "no convergence")
 
+# A shared-library session reads no .spiceinit, so it gets signoff's settings
+# here. Without HSPICE compatibility the kit's mismatch draws differ from a
+# plain deck's for the same seed.
+SESSION_SETTINGS = ("set ngbehavior=hsa", "set ng_nomodcheck", "set num_threads=1")
+
 
 class Ngspice:
     """One ngspice session in this process, so models load only once."""
@@ -278,6 +284,8 @@ class Ngspice:
         self._callbacks = (SEND_CHAR(self._text), SEND_STAT(self._status), EXIT(self._exit))
         self.library.ngSpice_Init(self._callbacks[0], self._callbacks[1], self._callbacks[2],
                                   None, None, None, None)
+        for setting in SESSION_SETTINGS:
+            self.command(setting)
 
     def _text(self, text, _id, _user):
         line = text.decode(errors="replace")
@@ -335,6 +343,7 @@ class Bench:
         self.spice.command(f"alterparam vdd={vdd}")
         self.spice.command("reset")
         self.spice.command(f"option temp={temp}")
+        self.spice.command("option klu")
         self.vdd = vdd
         self.cycle = None
         self.levels = {}
