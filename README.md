@@ -120,18 +120,19 @@ Every run is within 1% of full scale, and the table below lists them.
 | 3 | -0.2478 | 0.22% | 0.2522 | 0.22% |
 | 4 | -0.2545 | 0.45% | 0.2478 | 0.22% |
 
-The recorded model runs (`make model` of 2026-12-20 at commit b34e2a5, block
-parameters at tt without mismatch, from the amplifier testbench of that
-commit, which loaded the OTAs with estimates of their next stages) give a peak SNDR of 73.7 dB at -1 dBFS and
-73.6 dB of dynamic range. The loop recovers 17 cycles after TEST falls with
-both integrators railed and 11 cycles after a +1 dBFS burst, against 128.
-Scaling RC from 0.8 to 1.4 of nominal keeps the peak SNDR between 70.1 dB and
-75.3 dB, but at 0.7 it falls to 62.1 dB, under 64 dB. The corners reach 0.73
-(ff_cold) and 1.33 (ss_hot), so this miss is outside them, and it stays in
-`signoff/pending`. `make power` of the same commit gives 3.07 mW at tt, of
-which the first integrator takes 1.00 mW, the quantizer 0.77 mW and the
-second integrator 0.56 mW. The datasheet (`doc/datasheet/datasheet.md`) has
-every table of these runs and their plots.
+The recorded model runs (`make model` of 2026-12-21 at commit 78d0a3c, block
+parameters at tt without mismatch) give a peak SNDR of 73.5 dB at -1 dBFS and
+74.6 dB of dynamic range. The loop recovers 14 cycles after TEST falls with
+both integrators railed and 12 cycles after a +1 dBFS burst, against 128.
+Scaling RC from 0.7 to 1.4 of nominal keeps the peak SNDR between 67.5 dB
+(0.7) and 74.0 dB (0.8). The model of commit b34e2a5 gave 62.1 dB at 0.7,
+but it counted the loop delay from the CLK pin and held the input unequally
+over the step of the DAC switching instant (design review R25 and R26), so
+that miss came from the model. `make power` of commit b34e2a5 gives 3.07 mW
+at tt, of which the first integrator takes 1.00 mW, the quantizer 0.77 mW
+and the second integrator 0.56 mW. The datasheet
+(`doc/datasheet/datasheet.md`) has every table of these runs and their
+plots.
 
 The comparator offsets before trim are measured outside CI by `make offsets`
 (the trim testbench with the untrimmed search added, eight seeds at tt,
