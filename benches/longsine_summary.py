@@ -29,15 +29,7 @@ def record_figures(values, sample_rate_hz, signal_hz):
     values = np.asarray(values, dtype=float)
     if len(values) != CYCLES:
         raise BenchError(f"record of {len(values)} cycles, not {CYCLES}")
-    harmonics = spectrum.harmonics_dbc(values, sample_rate_hz, signal_hz)
-    for order, (where, level) in harmonics.items():
-        if level is None:
-            raise BenchError(f"harmonic {order} folds to {where:g} Hz, outside the band")
-    return {
-        "sndr_db": spectrum.sndr_db(values, sample_rate_hz, signal_hz, min_samples=CYCLES),
-        "hd2_dbc": harmonics[2][1],
-        "hd3_dbc": harmonics[3][1],
-    }
+    return spectrum.sine_figures(values, sample_rate_hz, signal_hz, min_samples=CYCLES)
 
 
 def gaps(transistors, model):

@@ -10,7 +10,7 @@ import numpy as np
 
 import spectrum
 from dc_post import codes, peak_swing, sample_times
-from waveform import BenchError, column, deck_params, load, publish
+from waveform import column, deck_params, load, publish
 
 DATA_FILE = "sine.dat"
 CODE_FILE = "codes.txt"
@@ -41,14 +41,9 @@ def figures(table, params, folder):
     rate = 1.0 / params["tcycle"]
     frequency = params["sine_hz"]
     start, stop = sample_times(params)[0], sample_times(params)[-1] + params["tcycle"]
-    harmonics = spectrum.harmonics_dbc(values, rate, frequency)
-    for order, (where, level) in harmonics.items():
-        if level is None:
-            raise BenchError(f"harmonic {order} folds to {where:g} Hz, outside the band")
+    found = spectrum.sine_figures(values, rate, frequency, min_samples=MIN_CODES)
     return {
-        "sndr_db": spectrum.sndr_db(values, rate, frequency, min_samples=MIN_CODES),
-        "hd2_dbc": harmonics[2][1],
-        "hd3_dbc": harmonics[3][1],
+        **found,
         "swing1_v": peak_swing(table, start, stop, "out1p", "out1n"),
         "swing2_v": peak_swing(table, start, stop, "out2p", "out2n"),
     }

@@ -207,6 +207,19 @@ def spectrum_table(values, sample_rate_hz, band_hz=BAND_HZ):
     return frequency, 10 * np.log10(np.maximum(power[:top + 1], 1e-300) / full_scale)
 
 
+def sine_figures(values, sample_rate_hz, signal_hz, min_samples=MIN_SAMPLES):
+    """SNDR and the second and third harmonics of one sine record, both harmonics in band."""
+    harmonics = harmonics_dbc(values, sample_rate_hz, signal_hz)
+    for order, (where, level) in harmonics.items():
+        if level is None:
+            raise BenchError(f"harmonic {order} folds to {where:g} Hz, outside the band")
+    return {
+        "sndr_db": sndr_db(values, sample_rate_hz, signal_hz, min_samples=min_samples),
+        "hd2_dbc": harmonics[2][1],
+        "hd3_dbc": harmonics[3][1],
+    }
+
+
 # ------------------------------------------------------------------------------
 # Sweeps over amplitude
 # ------------------------------------------------------------------------------

@@ -306,3 +306,17 @@ def test_harmonics_of_a_bad_request_fail():
         spectrum.harmonics_dbc(values, RATE, frequency(BIN + 0.5))
     with pytest.raises(BenchError):
         spectrum.harmonics_dbc(np.zeros(COUNT), RATE, frequency(BIN))
+
+
+def test_sine_figures_read_each_harmonic_in_its_place():
+    values = tone(BIN, 0.5) + tone(2 * BIN, 0.005) + tone(3 * BIN, 0.0005)
+    found = spectrum.sine_figures(values, RATE, frequency(BIN))
+    assert found["hd2_dbc"] == pytest.approx(-40.0, abs=0.1)
+    assert found["hd3_dbc"] == pytest.approx(-60.0, abs=0.1)
+    assert found["sndr_db"] == pytest.approx(40.0, abs=0.1)
+
+
+def test_sine_figures_fail_when_a_harmonic_leaves_the_band():
+    high = int(300e3 * COUNT / RATE)
+    with pytest.raises(BenchError):
+        spectrum.sine_figures(tone(high, 0.5), RATE, frequency(high))
