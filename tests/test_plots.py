@@ -172,3 +172,38 @@ def test_model_transfer_follows_the_input(tmp_path):
     levels = [-0.5, 0.25]
     means = plots.model_transfer(NOMINAL, levels, str(tmp_path))
     assert means == pytest.approx(levels, abs=0.002)
+
+
+# ------------------------------------------------------------------------------
+# Long-sine spectra
+# ------------------------------------------------------------------------------
+
+def write_longsine(folder, skip=None, garble=None):
+    for corner in plots.LONGSINE_CORNERS:
+        for view in plots.LONGSINE_VIEWS:
+            if (corner, view) == skip:
+                continue
+            offset = -10.0 if view == "model" else 0.0
+            lines = ["frequency_hz level_dbfs", "0.0 -150.0"]
+            lines += [f"{19531.25 * k:.1f} {-100.0 + offset - k:.2f}" for k in range(1, 33)]
+            if (corner, view) == garble:
+                lines[5] = "39062.5 not-a-level"
+            (folder / f"spectrum_{corner}_{view}.txt").write_text("\n".join(lines) + "\n")
+
+
+def test_longsine_spectra_keep_corner_and_view_apart(tmp_path):
+    write_longsine(tmp_path)
+    spectra = plots.read_longsine(str(tmp_path))
+    assert set(spectra) == {(c, v) for c in plots.LONGSINE_CORNERS for v in plots.LONGSINE_VIEWS}
+    assert spectra["ss_cold", "transistors"][0, 0] == pytest.approx(19531.25, abs=0.1)
+    assert spectra["ss_cold", "transistors"][0, 1] == pytest.approx(-101.0)
+    assert spectra["ss_cold", "model"][0, 1] == pytest.approx(-111.0)
+
+
+def test_longsine_missing_or_garbled_spectrum_fails(tmp_path):
+    write_longsine(tmp_path, skip=("tt", "model"))
+    with pytest.raises(plots.PlotError):
+        plots.read_longsine(str(tmp_path))
+    write_longsine(tmp_path, garble=("ss_cold", "transistors"))
+    with pytest.raises(plots.PlotError):
+        plots.read_longsine(str(tmp_path))

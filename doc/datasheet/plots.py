@@ -114,6 +114,26 @@ def read_spectrum(path):
     return amplitude, rows
 
 
+LONGSINE_CORNERS = ("tt", "ss_cold")
+LONGSINE_VIEWS   = ("transistors", "model")
+
+
+def read_longsine(folder):
+    """Spectrum of each corner and view of the long-sine comparison, from the first bin above DC."""
+    spectra = {}
+    for corner in LONGSINE_CORNERS:
+        for view in LONGSINE_VIEWS:
+            path = os.path.join(folder, f"spectrum_{corner}_{view}.txt")
+            rows, _ = read_table(path, ("frequency_hz", "level_dbfs"))
+            if np.any(np.diff(rows[:, 0]) <= 0):
+                raise PlotError(f"{path}: frequencies do not rise")
+            rows = rows[rows[:, 0] > 0]
+            if len(rows) < 2:
+                raise PlotError(f"{path} has no bins above DC")
+            spectra[corner, view] = rows
+    return spectra
+
+
 # ------------------------------------------------------------------------------
 # Sign-off runs
 # ------------------------------------------------------------------------------
@@ -283,6 +303,21 @@ def draw_spectrum(plt, amplitude, rows, folder):
     return save(plt, figure, folder, "spectrum.png")
 
 
+def draw_longsine(plt, spectra, folder):
+    figure = plt.figure(figsize=(WIDTH_IN, HEIGHT_IN * 1.4), dpi=DPI)
+    for index, corner in enumerate(LONGSINE_CORNERS):
+        axes = figure.add_subplot(len(LONGSINE_CORNERS), 1, index + 1)
+        for view, colour in zip(LONGSINE_VIEWS, ("C0", "C1")):
+            rows = spectra[corner, view]
+            axes.plot(rows[:, 0] / 1e3, rows[:, 1], "o-", color=colour, linewidth=0.8, markersize=2.5,
+                      label=f"{view}, {corner}")
+        axes.set_xlim(0, BAND_HZ / 1e3)
+        axes.set_ylabel("dBFS per bin")
+        axes.legend(loc="upper right")
+    axes.set_xlabel("Frequency (kHz); -3 dBFS input at 136.7 kHz, 2048 cycles, Hann window")
+    return save(plt, figure, folder, "longsine.png")
+
+
 def draw_rc(plt, rows, limit_db, folder):
     figure, axes = new_axes(plt)
     axes.axvspan(*CORNER_RC, color="C2", alpha=0.15, label=f"corner RC {CORNER_RC[0]:g} to {CORNER_RC[1]:g}")
@@ -346,7 +381,7 @@ def draw_offsets(plt, untrimmed, trimmed, limit_mv, folder):
 # Run
 # ------------------------------------------------------------------------------
 
-PLOTS = ("sndr_amplitude", "spectrum", "sndr_rc", "dc_transfer", "offsets")
+PLOTS = ("sndr_amplitude", "spectrum", "sndr_rc", "dc_transfer", "offsets", "longsine")
 
 
 def arguments(argv):
@@ -410,6 +445,10 @@ def main(argv):
         figures.update(model_dc_error_worst_pct=np.max(np.abs(error_pct(DC_INPUTS, model_means))),
                        transistor_dc_error_worst_pct=np.max(np.abs(error_pct(*zip(*transistor)))))
         drawings.append(lambda plt: draw_transfer(plt, DC_INPUTS, model_means, dc_points, agree_points, out))
+
+    if "longsine" in options.plots:
+        spectra = read_longsine(os.path.join(options.sweeps, "longsine", "summary"))
+        drawings.append(lambda plt: draw_longsine(plt, spectra, out))
 
     if "offsets" in options.plots:
         untrimmed, trimmed = read_offsets(os.path.join(options.sweeps, "offsets", "spec", "offsets"))
