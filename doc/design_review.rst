@@ -299,7 +299,8 @@ or run that covers it.
      - The input delay is the slowest switch line's delay from the falling
        edge at the CLK pin (2.71 ns at ss_hot) plus 0.93 ns for up to 300 um
        of met2 route, 3.7 ns in all. The fastest edge (0.47 ns at ff_hot)
-       sets the minimum.
+       sets the minimum. The routed controller keeps 4.056 ns of setup
+       slack and 0.159 ns of hold slack.
      - Rows ``flow_setup_slack`` and ``flow_hold_slack`` with the new delay.
    * - R25
      - The model held the input over each of 64 steps a period, but the step
@@ -329,7 +330,9 @@ or run that covers it.
        every other testbench.
      - medium
      - The session sets the same compatibility mode before it reads the
-       netlist.
+       netlist. The worst offset after trim moved from 6.5 mV to 7.5 mV
+       (ss_cold, 125 C, 1.62 V, seed 3), and the untrimmed sigma of
+       ``make offsets`` from 7.5 mV to 8.5 mV.
      - Row ``comparator_offset`` and ``make offsets`` on the corrected
        session.
    * - R28

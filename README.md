@@ -44,7 +44,7 @@ Rin, so full scale tracks the input resistors.
 ## 2. Results
 
 The table below gives every figure of the specification's rows, from the
-`signoff run` of the clean-clone `.ci/run` of 2026-12-20 at commit 6473be6,
+`signoff run` of the clean-clone `.ci/run` of 2026-12-21 at commit 96f2ce3,
 at the five locked corners (tt; ss_cold and ss_hot at
 1.62 V; ff_cold and ff_hot at 1.98 V; -40 C and 125 C). Each is the worst over
 those corners unless a corner is named. The view column says what was
@@ -67,18 +67,18 @@ extracted for capacitance, with the other blocks as schematic.
 | bias_level | voltage across Rb over VREFP - VREFN | 0.98 to 1.02 | 0.99998 to 1.00004 | extracted | yes |
 | ota1_cmfb_startup | first integrator CM error after power-up | 20 mV | 17.8 mV (ss_cold) | extracted | yes |
 | ota2_cmfb_startup | second integrator CM error after power-up | 20 mV | 10.8 mV (ss_cold) | extracted | yes |
-| comparator_offset | worst offset after trim, 8 seeds, tt, ss_cold, ff_hot, every supply and temperature | 12 mV | 6.5 mV (ff_hot, 125 C, 1.62 V) | schematic | yes |
-| comparator_offset_stretch | the same, stretch row | 8 mV | 6.5 mV | schematic | yes |
+| comparator_offset | worst offset after trim, 8 seeds, tt, ss_cold, ff_hot, every supply and temperature | 12 mV | 7.5 mV (ss_cold, 125 C, 1.62 V, seed 3) | schematic | yes |
+| comparator_offset_stretch | the same, stretch row | 8 mV | 7.5 mV | schematic | yes |
 | dac1_unit_sigma | DAC1 unit current sigma, 50 seeds, tt | 0.15% | 0.069% | schematic | yes |
-| model_sndr | model peak SNDR over 625 kHz, 2 seeds a corner | 64 dB min | 67.2 dB (ss_hot, seed 1) | model | yes |
-| model_dr_stretch | model dynamic range, stretch row | 72 dB min | 74.7 dB (ss_hot, seed 1) | model | yes |
-| model_agreement | model against transistors at -1/2 and +1/2 of FS | 1% of FS | 0.16% (ss_cold and ss_hot) | model and extracted | yes |
+| model_sndr | model peak SNDR over 625 kHz, 2 seeds a corner | 64 dB min | 66.8 dB (ss_cold, seed 1) | model | yes |
+| model_dr_stretch | model dynamic range, stretch row | 72 dB min | 74.1 dB (ss_hot, seed 1) | model | yes |
+| model_agreement | model against transistors at -1/2 and +1/2 of FS | 1% of FS | 0.15% (ss_cold and ss_hot) | model and extracted | yes |
 | logic_bench, logic_bench_checks | controller testbench failures, items compared | 0; 20 min | 0 of 323 | RTL, Icarus | yes |
 | logic_reset, logic_reset_outputs | output bits X or Z after reset, bits examined | 0; 10 min | 0 of 35 | RTL, Icarus | yes |
 | flow_violations | detailed-route violations, sky130hd | 0 | 0 | routed layout | yes |
-| flow_setup_slack, flow_hold_slack | worst slack at ss_100C_1v60 and ff_n40C_1v95, 5% derate | 0 ns min | 6.766 ns setup (slow), 0.159 ns hold (fast) | routed layout | yes |
+| flow_setup_slack, flow_hold_slack | worst slack at ss_100C_1v60 and ff_n40C_1v95, 5% derate | 0 ns min | 4.056 ns setup (slow), 0.159 ns hold (fast) | routed layout | yes |
 
-The project adds three rows of its own. The quantizer in TEST with both
+The project adds six rows of its own. The quantizer in TEST with both
 integrators railed and seven real ELD units pushing its Rs nodes leaves at
 most 0.43 mV (ss_cold) across any tied comparator input pair, against 1 mV
 (`test_isolation`, bench `isolation`). The TEST series switches stay at or
@@ -86,6 +86,26 @@ under 759 Ohm (ss_cold) against 1 kOhm (`quantizer_switch_ron`, bench
 `qswitch`). Every DAC unit current, source and sink side of DAC1, DAC2 and the
 ELD DAC, is within 1% 1.94 us after the supply reaches 90% at worst (ss_hot),
 against 2 us (`dac_bias_settle`, bench `startup`).
+
+The trim runs end to end on transistors in the `endtoend` testbench. The
+controller runs in Icarus inside ngspice (d_cosim) with the whole transistor
+modulator, the loop railed in TEST, and a host in the testbench reads the
+frame on SOUT, drives the codes back on the trim pins and lowers TEST. Three
+project rows hold it at tt with mismatch seed 1: no frame bit differs from
+the codes on TRIM at DONE (`endtoend_frame`), every code is the first flip
+that the transistor CMP outputs show at the read cycles of the search
+(`endtoend_codes`), and the 128-cycle window after TEST falls is within 1%
+of full scale of +1/4 (`endtoend_dc`). In the CI run there was no frame or
+code error and no flag, the codes on TRIM at DONE (read from that run's
+waveforms) were 9, 6, 7, 9, 8, 11 and 7, and the DC error was 0.22% (mean
+code 0.2522, as `make mismatch` gives for seed 1). The same testbench at
+ss_cold and ff_hot with seeds 1 and 2 (`make endtoend` of 2026-12-21 at
+commit 74362da) gives no frame or code error and no flag, and DC errors of
+0.89% and 0.22% at ss_cold and 0.00% and 0.67% at ff_hot.
+signoff's `samples` key takes two seeds or more, so the rows take the seed
+as the parameter `mismatch_seed`, and the testbench writes a copy of
+signoff's header with mismatch on and that seed, which draws what signoff's
+own first sample draws (checked on one transistor for seeds 1 and 2).
 
 The same run gives these figures that no row holds. The series switches add
 35 to 333 ps from the Rs node to the comparator inputs (ss_cold the slowest),
@@ -134,24 +154,45 @@ and the second integrator 0.56 mW. The datasheet
 (`doc/datasheet/datasheet.md`) has every table of these runs and their
 plots.
 
+`make longsine` puts the whole transistor modulator on a -3 dBFS sine at
+136.7 kHz for 2048 cycles (no mismatch, devices silent in transient, cells of
+commit 16a953e, about 100 CPU minutes a corner) beside the model on the same
+corner's parameters with its noise off (commit 78d0a3c). At tt the
+transistors give 71.9 dB of SNDR and the model 70.6 dB, with second and third
+harmonics within 5 dB. At ss_cold the transistors give 64.4 dB with a second
+harmonic of -74.0 dBc, where the model gives 66.5 dB and -88.5 dBc. That
+even-order mechanism is not in the model, is not yet found, and stays in
+`signoff/pending` as `longsine_agreement`. `make codes` (commit 78d0a3c)
+compares the code histograms at ff_cold and -1/4 of full scale: the
+transistors use six code levels with a spread of 0.264 and the model four
+with 0.223, and the mean codes differ by 0.45% of full scale. `make alias`
+(commit 78d0a3c, model) gives at least 76 dB of rejection of an input at
+fs - 625 kHz, fs + 625 kHz and 2 fs - 625 kHz, and about 108 dB near
+112 kHz, at tt and ss_hot. The datasheet has the tables and spectra.
+
 The comparator offsets before trim are measured outside CI by `make offsets`
 (the trim testbench with the untrimmed search added, eight seeds at tt,
-ss_cold and ff_hot, 1.62 V and -40 C, schematic). Its run of 2026-12-20, on
-the cells and testbench of the CI run in section 4, gives an untrimmed sigma
-of 7.5 mV over 168 comparators, so the +-40 mV trim range covers 5.3 sigma.
-The worst untrimmed offset is 19.5 mV (ss_cold), no comparator was flagged,
-and after trim the same runs leave at most 5.5 mV. The table below gives each
-comparator's figures over the 24 runs.
+ss_cold and ff_hot, 1.62 V and -40 C, schematic). Its run of 2026-12-21 at
+commit 16817bd runs the trim session in the compatibility mode of signoff's
+decks, so each seed now draws the same mismatch as in every other testbench
+(design review R27). It gives an untrimmed sigma of 8.5 mV over 168
+comparators, so the +-40 mV trim range covers 4.7 sigma. The worst untrimmed
+offset is 21.5 mV, no comparator was flagged, and after trim the same runs
+leave at most 5.5 mV. The run of 2026-12-20 without that mode gave 7.5 mV,
+19.5 mV and 5.5 mV. In CI the worst offset after trim moved from 6.5 mV
+(ff_hot, 125 C, 1.62 V) to 7.5 mV (ss_cold, 125 C, 1.62 V, seed 3), within
+the 8 mV stretch row. The table below gives each comparator's figures over
+the 24 runs.
 
 | Comparator | Untrimmed mean | Untrimmed sigma | Worst after trim |
 |---|---|---|---|
-| 0 | -2.88 mV | 7.44 mV | 2.5 mV |
-| 1 | -2.49 mV | 7.41 mV | 4.5 mV |
-| 2 | 0.13 mV | 9.03 mV | 3.5 mV |
-| 3 | -1.59 mV | 7.73 mV | 2.5 mV |
-| 4 | -0.35 mV | 8.00 mV | 5.5 mV |
-| 5 | 1.08 mV | 6.40 mV | 3.5 mV |
-| 6 | 3.16 mV | 5.35 mV | 4.5 mV |
+| 0 | 0.42 mV | 8.66 mV | 5.5 mV |
+| 1 | 6.27 mV | 7.99 mV | 3.5 mV |
+| 2 | -2.15 mV | 6.00 mV | 3.5 mV |
+| 3 | -2.22 mV | 5.19 mV | 4.5 mV |
+| 4 | -0.84 mV | 6.52 mV | 3.5 mV |
+| 5 | 3.36 mV | 9.51 mV | 3.5 mV |
+| 6 | 0.89 mV | 11.22 mV | 4.5 mV |
 
 The block testbenches were also run at crossed corners outside CI (ff at
 1.62 V and 125 C, ss at 1.98 V and -40 C, ss with low passives, ff with high
@@ -182,6 +223,9 @@ make offsets                 # comparator offsets before and after trim, 24 runs
 make model                   # loop model at tt: SNDR against RC and amplitude, recovery
 make power                   # supply power of each block at tt
 make endtoend                # trim search and conversion with the controller in the loop, ss_cold and ff_hot
+make longsine                # whole transistor modulator on a 2048-cycle sine at tt and ss_cold, against the model
+make alias                   # loop model: in-band images of tones near fs and 2 fs
+make codes                   # code histogram of the model against the transistors at ff_cold, -1/4 of full scale
 make plots                   # datasheet plots from those runs and a sign-off build
 ```
 
@@ -205,44 +249,63 @@ failing item is on the pending list in `signoff/pending`.
 
 Every row of the specification has its bench and figure and is met, and
 `signoff run` ends SIGNOFF PASS on both configurations. CI prints
-`signoff/pending`, which holds three rows of the project's own: the SNDR of
-the recorded model sweep at 0.7 of nominal RC, the CI budget below, and the
-comparator's memory of a large input step (design review R19).
+`signoff/pending`, which holds six rows of the project's own: the CI budget
+below, the comparator's memory of a large input step (design review R19),
+the long sine at ss_cold where the transistors and the model disagree
+(R34), the DAC1 gradient run (R21), the amplifier margins at the swing
+extremes (R23), and the model testbenches that still go through failed
+dynamic gmin stepping (R28).
 
 CI runs every bench at every corner that its rows name. The clean-clone
-`.ci/run` of 2026-12-20 at commit 6473be6, with an empty HOME, passed in 45.0
-minutes of wall time on this machine's 8 cores and used 283 CPU minutes (the
+`.ci/run` of 2026-12-21 at commit 96f2ce3, with an empty HOME, passed in 81.0
+minutes of wall time on this machine's 8 cores and used 465 CPU minutes (the
 user and system time of every process that it waited for). The spec check of
-the modulator took 35.6 minutes and its three planted faults 8.7 minutes
-after it, most of that the ten model runs of the narrow DAC1 source. The
-table below gives the time of each run in that CI run, from its run folder,
-with one run on each core. The trim, model and agree testbenches print their
-own CPU time. The budget column is the plan's.
+the modulator took 59.6 minutes and its three planted faults 19.9 minutes
+after it, with at most two runs side by side for most of that time. `make
+offsets` ran beside the last 14 minutes of the faults, on the cores that
+they left idle. The host was slower than on 2026-12-20: the dc testbench,
+which did not change but for 50 ns less run time, took 478 to 603 s a run
+against 272 to 371 s, 1.6 times as long. The table below gives the time of
+each run in this CI run, from its run folder. The trim, model, agree and
+endtoend testbenches print their own CPU time. The budget column is the
+plan's.
 
 | Bench | Runs | Time a run | Total | Budget a run |
 |---|---|---|---|---|
-| trim (the real quantizer, code search and one bisection a comparator) | 96 | 44 to 80 s of CPU | 96.3 min | 30 s |
-| dc (whole modulator from its operating point, 4.35 us, extracted first integrator) | 10 | 272 to 371 s | 52.8 min | 7 min |
-| agree (whole modulator over 7.3 us, block simulations, model) | 5 | 465 to 571 s of CPU | 44.6 min | 8 min |
-| startup (bias, both integrators, quantizer, 22 DAC units, 12.5 us) | 5 | 379 to 418 s | 33.7 min | |
-| model (block simulations, then the model on five sines) | 10 | 98 to 144 s of CPU | 20.5 min | 2 min |
-| flow (controller through the OpenROAD flow, one core) | 1 | 296 s | 4.9 min | |
-| qswitch, isolation, ota1, ota2, bias | 25 | 2 to 51 s | 10.0 min | |
-| dac_unit | 50 | 0.7 to 1.5 s | 0.9 min | |
+| trim (the real quantizer, code search and one bisection a comparator, KLU after the move) | 96 | 67 to 114 s of CPU | 136.7 min | 30 s |
+| dc (whole modulator from its operating point, 4.30 us, extracted first integrator) | 10 | 478 to 603 s | 90.4 min | 7 min |
+| agree (whole modulator over 7.3 us, block simulations, model) | 5 | 815 to 957 s of CPU | 74.2 min | 8 min |
+| model (block simulations with the two-path DAC check, then the model on five sines) | 10 | 225 to 300 s | 46.3 min | 2 min |
+| startup (bias, both integrators, quantizer, 22 DAC units, 6 us) | 5 | 416 to 476 s | 36.4 min | |
+| endtoend (controller in the loop, 303 cycles of the whole modulator) | 1 | 674 s of CPU | 11.2 min | 10 min |
+| flow (controller through the OpenROAD flow, one core) | 1 | 504 s | 8.4 min | |
+| qswitch, isolation, ota1, ota2, bias | 25 | 1 to 87 s | 19.2 min | |
+| dac_unit | 50 | 0.6 to 2.9 s | 1.2 min | |
 | controller, reset | 2 | 0.3 s | | |
-| planted faults (ten model runs, five ota1 runs, one controller run) | 16 | | about 18 min | |
-| integrator1 configuration (DRC, LVS, extraction, ota1 and its fault) | 1 | about 40 s | 1 min | |
+| planted faults (ten model runs, five ota1 runs, one controller run) | 16 | | 19.9 min of wall time | |
+| integrator1 configuration (DRC, LVS, extraction, ota1 and its fault) | 1 | about 62 s | 1.0 min | |
 
-CI misses its budget of 210 CPU minutes and 30 minutes on 8 cores, and on 2
-cores it would take about 140 minutes, against the 120-minute limit of a CI
-run. The trim, agree, model and startup runs are over their budgets. The
-clean-clone CI of commit b34e2a5 an hour earlier, before the amplifier
-testbench of the model took its real loads, took 43.7 minutes and 280 CPU
-minutes. The budget
+CI misses the 270 CPU minutes and 45 minutes on 8 cores set for this stage,
+and on 2 cores it would take about 230 minutes, against the 120-minute limit
+of a CI run. Scaled by the dc testbench's 1.6 to the host of 2026-12-20, the
+same run would be about 290 CPU minutes. The changes of this stage moved
+each bench as follows, each against its own earlier run on a like host
+where one exists. The startup testbench ends at 6 us in place of 12.5 us,
+which halves it. KLU in the trim session after its move to the supply and
+temperature of the measurement saves about 12% of a trim run (two sets of
+all 96 runs on the same host under a like load), and all 96 runs give the
+same codes and switching points with and without it (the set without KLU,
+in the new compatibility mode, compared with this CI run).
+The model testbench now solves the DAC units twice and measures C1 and C2
+on the simulated netlist, which costs about half as much again, and the
+endtoend testbench adds one run. The faults ran with at most two runs side
+by side, so the planted model fault sets the tail of the run. The budget
 stands in `signoff/pending` with its figures. Three attempts were made before
 the model and the controller were added, and are recorded below. The best of
 them, the CI run of commit 4f2df3e, took 27.0 minutes and 207 CPU minutes
 without the model, agree, flow and controller benches and their two faults.
+The clean-clone CI of commit 6473be6, with them, took 45.0 minutes and 283
+CPU minutes.
 
 1. qswitch took its on-resistance from a slow ramp in place of an 81-point DC
    sweep, and the dc window opened 2.5 us earlier with a 2 ns step limit. The

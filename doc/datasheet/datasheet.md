@@ -122,12 +122,31 @@ comparator 0 to 6, each as its 4-bit code MSB first followed by its flag bit,
 one bit a clock. done rises on the clock after the last bit and stays high
 while test is high, and the codes found drive trim. With test low, trim
 follows trim_pins one clock later. The loop then recovers from the railed
-integrators within 17 cycles in the model (section 10), against 128.
+integrators within 14 cycles in the model (section 10), against 128.
+
+The whole sequence runs on transistors in the `endtoend` testbench. The
+controller runs in Icarus inside ngspice (d_cosim) with the whole transistor
+modulator, the extracted first integrator and seven ELD units pushing the Rs
+nodes while TEST is high. A host in the testbench reads the frame on sout
+after done and drives the codes back on trim_pins, as firmware would, then
+TEST falls and the modulator converts +1/4 of full scale for 128 cycles. The
+testbench finds each comparator's first flip from the analog CMP outputs at
+the read cycles of the search, independently of the controller. The table
+below gives the runs of `make endtoend` of 2026-12-21 at commit 74362da
+(schematic blocks with the extracted first integrator, fixed mismatch
+seeds). The tt row is judged in CI (section 13).
+
+| Corner | Seed | Frame errors | Code errors | Flags | DC error at +1/4 | CPU |
+|---|---|---|---|---|---|---|
+| ss_cold | 1 | 0 | 0 | 0 | 0.89% | 1006 s |
+| ss_cold | 2 | 0 | 0 | 0 | 0.22% | 986 s |
+| ff_hot | 1 | 0 | 0 | 0 | 0.00% | 880 s |
+| ff_hot | 2 | 0 | 0 | 0 | 0.67% | 885 s |
 
 ## 5. Performance
 
 Every figure below comes from the `signoff run` of the clean-clone `.ci/run`
-of 2026-12-20 at commit 6473be6, at the five corners of section 3, unless a
+of 2026-12-21 at commit 96f2ce3, at the five corners of section 3, unless a
 row names another run. Each is the worst over those corners, and the corner
 is named. The view column says what was simulated. Extracted means the first
 integrator's layout extracted for capacitance with every other block as its
@@ -150,21 +169,25 @@ netlist at the same corner and seed.
 | bias_level | voltage across the bias resistor over VREFP - VREFN | 0.98 to 1.02 | 0.99998 to 1.00000 | extracted |
 | ota1_cmfb_startup | first integrator CM error after power-up | 20 mV | 17.8 mV (ss_cold) | extracted |
 | ota2_cmfb_startup | second integrator CM error after power-up | 20 mV | 10.8 mV (ss_cold) | extracted |
-| comparator_offset | offset after trim, 8 seeds, tt, ss_cold, ff_hot, 1.62 V and 1.98 V, -40 C and 125 C | 12 mV | 6.5 mV (ff_hot, 125 C, 1.62 V) | schematic |
-| comparator_offset_stretch | the same, stretch | 8 mV | 6.5 mV | schematic |
+| comparator_offset | offset after trim, 8 seeds, tt, ss_cold, ff_hot, 1.62 V and 1.98 V, -40 C and 125 C | 12 mV | 7.5 mV (ss_cold, 125 C, 1.62 V) | schematic |
+| comparator_offset_stretch | the same, stretch | 8 mV | 7.5 mV | schematic |
 | dac1_unit_sigma | DAC1 unit current sigma, 50 seeds, tt | 0.15% | 0.069% | schematic |
-| model_sndr | peak SNDR over 625 kHz, 2 seeds a corner | 64 dB min | 67.2 dB (ss_hot, seed 1) | model |
-| model_dr_stretch | dynamic range over 625 kHz, stretch | 72 dB min | 74.7 dB (ss_hot, seed 1) | model |
-| model_agreement | model against transistors, DC inputs of -1/2 and +1/2 of FS | 1% of FS | 0.16% (ss_cold, ss_hot) | model and extracted |
+| model_sndr | peak SNDR over 625 kHz, 2 seeds a corner | 64 dB min | 66.8 dB (ss_cold, seed 1) | model |
+| model_dr_stretch | dynamic range over 625 kHz, stretch | 72 dB min | 74.1 dB (ss_hot, seed 1) | model |
+| model_agreement | model against transistors, DC inputs of -1/2 and +1/2 of FS | 1% of FS | 0.15% (ss_cold, ss_hot) | model and extracted |
 | logic_bench | failures of the controller's self-checking testbench | 0 | 0 | RTL, Icarus |
 | logic_bench_checks | items compared by that testbench | 20 min | 323 | RTL, Icarus |
 | logic_reset | output bits X or Z after reset | 0 | 0 | RTL, Icarus |
 | logic_reset_outputs | output bits examined | 10 min | 35 | RTL, Icarus |
 | flow_violations | detailed-route violations, sky130hd | 0 | 0 | routed layout |
-| flow_setup_slack | worst setup slack, ss_100C_1v60 and ff_n40C_1v95, 5% derate | 0 ns min | 6.766 ns (slow) | routed layout |
+| flow_setup_slack | worst setup slack, ss_100C_1v60 and ff_n40C_1v95, 5% derate, DOUT arriving 3.7 ns after the falling edge | 0 ns min | 4.056 ns (slow) | routed layout |
 | flow_hold_slack | worst hold slack, the same | 0 ns min | 0.159 ns (fast) | routed layout |
 
-The project adds three rows of its own, met in the same run. The quantizer in
+The project adds six rows of its own, met in the same run. With the
+controller in the loop (section 4) the frame on sout matches the codes on
+TRIM at DONE, every code is the first flip of its comparator, and the
+conversion after TEST falls is 0.22% of full scale from +1/4 (tt, mismatch
+seed 1). The quantizer in
 TEST with both integrators railed leaves at most 0.43 mV (ss_cold) across any
 tied comparator input pair, against 1 mV. The TEST series switches stay at or
 under 759 Ohm (ss_cold) against 1 kOhm. Every DAC unit current is within 1%
@@ -177,11 +200,11 @@ the triangular-weighted mean codes of the transistors and the model.
 
 | Corner | Peak SNDR | Peak at | DR | OTA1 swing | OTA2 swing | Transistors at -1/2, +1/2 | Model at -1/2, +1/2 | Agreement |
 |---|---|---|---|---|---|---|---|---|
-| tt | 70.0, 74.5 dB | -3, -1 dBFS | 75.7, 75.2 dB | 0.30, 0.36 V | 0.35, 0.41 V | -0.50062, +0.50185 | -0.50082, +0.50082 | 0.10% |
-| ss_cold | 67.7, 70.2 dB | -1, -1 dBFS | 76.8, 76.7 dB | 0.35, 0.35 V | 0.39, 0.39 V | -0.50817, +0.51058 | -0.50893, +0.50900 | 0.16% |
-| ss_hot | 67.2, 70.8 dB | -1, -1 dBFS | 74.7, 75.4 dB | 0.35, 0.35 V | 0.39, 0.39 V | -0.50048, +0.50268 | -0.50117, +0.50110 | 0.16% |
-| ff_cold | 72.3, 73.6 dB | -3, -3 dBFS | 76.3, 75.7 dB | 0.34, 0.35 V | 0.47, 0.47 V | -0.49979, +0.49986 | -0.49904, +0.49918 | 0.08% |
-| ff_hot | 72.4, 73.4 dB | -3, -3 dBFS | 76.8, 76.0 dB | 0.33, 0.34 V | 0.40, 0.43 V | -0.49650, +0.49753 | -0.49657, +0.49670 | 0.08% |
+| tt | 70.1, 73.2 dB | -3, -1 dBFS | 74.9, 75.2 dB | 0.30, 0.36 V | 0.34, 0.42 V | -0.50062, +0.50185 | -0.50082, +0.50082 | 0.10% |
+| ss_cold | 66.8, 68.8 dB | -1, -1 dBFS | 74.7, 76.4 dB | 0.35, 0.35 V | 0.39, 0.39 V | -0.50817, +0.51058 | -0.50907, +0.50907 | 0.15% |
+| ss_hot | 68.4, 67.5 dB | -1, -1 dBFS | 74.1, 74.6 dB | 0.35, 0.35 V | 0.38, 0.39 V | -0.50048, +0.50268 | -0.50117, +0.50117 | 0.15% |
+| ff_cold | 72.5, 73.7 dB | -3, -3 dBFS | 77.7, 77.0 dB | 0.33, 0.34 V | 0.43, 0.45 V | -0.49979, +0.49986 | -0.49911, +0.49911 | 0.08% |
+| ff_hot | 72.8, 73.1 dB | -3, -1 dBFS | 75.2, 75.6 dB | 0.32, 0.39 V | 0.39, 0.50 V | -0.49650, +0.49753 | -0.49664, +0.49664 | 0.09% |
 
 The plot below gives the error of the mean code against the ideal transfer,
 in percent of full scale, for the transistor points of the same CI run (dc
@@ -189,7 +212,7 @@ testbench at +-1/4, agree testbench at +-1/2) and for the model. The line is
 the model on the parameters of `make model` (tt, section 10). The transistors
 are up to 1.06% off the ideal transfer at +1/2 (ss_cold), because the DAC
 currents and Rin do not track exactly over the corners, and the model
-follows them within 0.16% since it takes both from the same block
+follows them within 0.15% since it takes both from the same block
 simulations.
 
 ![DC transfer, model against transistors](dc_transfer.png)
@@ -206,23 +229,24 @@ opens a DAC1 unit fails LVS in the drawn integrator's configuration.
 The offsets before trim are measured outside CI by `make offsets`: the trim
 testbench with its untrimmed search added, on the real quantizer cell
 (schematic) with eight fixed mismatch seeds at tt, ss_cold and ff_hot, at
-1.62 V and -40 C, with codes found at 27 C and 1.8 V. Its run of 2026-12-20
-was made on the cells of commit 7c4334b, which no later commit has changed.
-The untrimmed sigma over 168 comparators is 7.5 mV, so the +-40 mV trim range
-covers 5.3 sigma. The worst untrimmed offset is 19.5 mV (ss_cold), no
-comparator was flagged, and after trim the same runs leave at most 5.5 mV. The
-table gives each comparator's figures over the 24 runs, and
+1.62 V and -40 C, with codes found at 27 C and 1.8 V. Its run of 2026-12-21
+at commit 16817bd runs the trim session in the compatibility mode of
+signoff's decks, so each seed draws the same mismatch as in every other
+testbench. The untrimmed sigma over 168 comparators is 8.5 mV, so the
++-40 mV trim range covers 4.7 sigma. The worst untrimmed offset is 21.5 mV,
+no comparator was flagged, and after trim the same runs leave at most
+5.5 mV. The table gives each comparator's figures over the 24 runs, and
 `offsets.png` plots every run.
 
 | Comparator | Threshold | Untrimmed mean | Untrimmed sigma | Worst after trim |
 |---|---|---|---|---|
-| 0 | -375 mV | -2.88 mV | 7.44 mV | 2.5 mV |
-| 1 | -250 mV | -2.49 mV | 7.41 mV | 4.5 mV |
-| 2 | -125 mV | 0.13 mV | 9.03 mV | 3.5 mV |
-| 3 | 0 mV | -1.59 mV | 7.73 mV | 2.5 mV |
-| 4 | +125 mV | -0.35 mV | 8.00 mV | 5.5 mV |
-| 5 | +250 mV | 1.08 mV | 6.40 mV | 3.5 mV |
-| 6 | +375 mV | 3.16 mV | 5.35 mV | 4.5 mV |
+| 0 | -375 mV | 0.42 mV | 8.66 mV | 5.5 mV |
+| 1 | -250 mV | 6.27 mV | 7.99 mV | 3.5 mV |
+| 2 | -125 mV | -2.15 mV | 6.00 mV | 3.5 mV |
+| 3 | 0 mV | -2.22 mV | 5.19 mV | 4.5 mV |
+| 4 | +125 mV | -0.84 mV | 6.52 mV | 3.5 mV |
+| 5 | +250 mV | 3.36 mV | 9.51 mV | 3.5 mV |
+| 6 | +375 mV | 0.89 mV | 11.22 mV | 4.5 mV |
 
 ![Offsets before and after trim](offsets.png)
 
@@ -279,7 +303,13 @@ delay. The Rs node is a one-pole section with its capacitance, the TEST series
 switch a one-pole lag with its delay, and the quantizer seven comparators with
 the offsets left after trim and their decision delay. The loop is integrated
 in fixed steps of 1/64 of a clock period, each block by the exact exponential
-of its own equations over the step.
+of its own equations over the step. The input is integrated in closed form
+over each step, so the step that holds the DAC switching instant, which is
+split there, treats the input exactly as the others do, and no image near a
+multiple of the clock folds into the band through the model itself. The
+model's time starts at the rising edge of the buffered clock, where the
+comparators sample, and its thresholds follow the full scale of the
+parameter set.
 
 Every run of the `model` testbench first simulates the blocks at its own
 corner and seed, through the same netlists as every other testbench, and
@@ -288,15 +318,16 @@ The table lists each parameter with the simulation that sets it.
 
 | Parameter | Block simulation |
 |---|---|
-| DAC1, DAC2 and ELD unit currents | operating points of the bias block, both integrators and the DAC units, one unit turned at a time, with the seed's mismatch |
+| DAC1, DAC2 and ELD unit currents | operating points of the bias block, both integrators and the DAC units, one unit turned at a time, with the seed's mismatch, then solved again in reverse from the railed amplifiers; the run fails when any unit differs between the two paths by more than 0.01% |
 | Rin | the same operating points, with a step at the input |
-| R2, Rs, C1, C2 | the kit's devices at the corner, at DC and at 1 MHz |
+| R2, Rs | the kit's devices at the corner, at DC |
+| C1, C2 | AC analysis at 1 MHz of each whole integrator of the simulated netlist (the extracted first integrator, with its plate-to-plate capacitance), virtual grounds held at VCM |
 | OTA DC gain and gain-bandwidth | AC analysis of the loop filter (first integrator driving the second, Rs, the quantizer and the ELD units) with a DC feedback resistor across each capacitor, at 10 Hz and 1 MHz |
 | OTA output swing | operating points with both virtual grounds driven 20 mV apart, each way |
 | Rs node capacitance, series switch delay | the same AC analysis at 100 MHz, OTA2 driving Rs into the quantizer with its clock low |
 | comparator offsets after trim | codes found as the controller finds them at 27 C and 1.8 V, then switching points at the run's supply and temperature, to 4 mV |
-| decision delay | the same transient, rising clock edge to a comparator output |
-| DAC driver delay | transient of the clock buffer and DAC driver, falling clock edge to the switch lines |
+| decision delay | the same transient, rising edge of the buffered clock (CLKI) to a comparator output |
+| DAC driver delay | transient of the clock buffer and DAC driver, rising edge of CLKI plus half a period to the switch lines, with an estimate of the comparators' load on CLKI |
 | input noise | `.noise` of the same loop filter at the first integrator's output, integrated from 1 kHz to 625 kHz |
 
 ngspice's devices are silent in transient, so the thermal and flicker noise
@@ -315,54 +346,46 @@ clipped at the edge of the sweep. Dynamic range is the SNDR at -60 dBFS plus
 
 `make model` simulates the blocks at tt without mismatch (the `model`
 testbench run by `signoff sim` with no seed), then runs the model on the
-parameters it found. Its run of 2026-12-20 at commit b34e2a5 found the
-values below, with the extracted first integrator. At that commit the
-amplifier testbench loaded OTA1 with a resistor to VCM and OTA2 with Rs and
-0.22 pF, and read the Rs node at 50 MHz from a source in place of OTA2. The
-testbench now carries the real second integrator, quantizer and ELD units,
-and the run was not repeated. In the CI run of section 5 the same
-parameters at tt differ by a few percent (for example 1.09 pF at the Rs
-node and a gain-bandwidth of 139 MHz for OTA1, seed 1).
+parameters it found. Its run of 2026-12-21 at commit 78d0a3c found the
+values below, with the extracted first integrator.
 
 | Parameter | Value at tt |
 |---|---|
 | Rin, R2 | 20.25 kOhm a side |
-| C1, C2 | 4.104 pF, 1.518 pF a side |
+| C1, C2 | 4.275 pF, 1.516 pF a side |
 | Rs and the capacitance at its node | 4.018 kOhm, 1.08 pF |
 | DAC1, DAC2, ELD unit currents | 3.519 uA, 2.610 uA, 5.896 uA |
-| OTA1 DC gain, gain-bandwidth, swing a side | 1114, 138 MHz, 0.85 V |
-| OTA2 DC gain, gain-bandwidth, swing a side | 1055, 106 MHz, 0.87 V |
-| decision delay, switch delay, DAC driver delay | 1.02 ns, 89 ps, 1.61 ns |
+| OTA1 DC gain, gain-bandwidth, swing a side | 1127, 138 MHz, 0.85 V |
+| OTA2 DC gain, gain-bandwidth, swing a side | 1051, 105 MHz, 0.87 V |
+| decision delay, switch delay, DAC driver delay | 0.87 ns, 90 ps, 1.46 ns |
 | input noise, integrated over the band | 68 nV/sqrt(Hz) equivalent white |
 
-The capacitance at the Rs node is about five times the 0.2 pF that the plan
-assumed, because the TEST series switches and the seven comparator input
-pairs load it. The Rs pole is therefore near 4.4 ns in place of 0.8 ns, and
-the model carries it at every corner.
+C1 is 4.2% above the 4.104 pF of its MIMs, because the drawn integrator
+carries about 180 fF from each output to the opposite virtual ground beside
+them. The capacitance at the Rs node is about five times the 0.2 pF that the
+plan assumed, because the TEST series switches and the seven comparator
+input pairs load it. The Rs pole is therefore near 4.4 ns in place of
+0.8 ns, and the model carries it at every corner.
 
 The same run gives the figures below. A sweep point that misses 64 dB is a
 failure and is listed as such.
 
 | Run | Result | Limit | Met |
 |---|---|---|---|
-| peak SNDR against amplitude | 73.7 dB at -1 dBFS; 49.7 dB at 0 dBFS | 64 dB | yes |
-| dynamic range, from -60 dBFS | 73.6 dB | 72 dB (stretch) | yes |
-| SNDR at 0.7 of nominal RC | 62.1 dB | 64 dB | no |
-| SNDR at 0.8, 0.9, 1.0 of nominal RC | 75.3, 73.8, 73.7 dB | 64 dB | yes |
-| SNDR at 1.1, 1.2, 1.3, 1.4 of nominal RC | 73.4, 71.6, 71.0, 70.1 dB | 64 dB | yes |
-| recovery after 200 cycles of TEST with both integrators railed | 17 cycles | 128 cycles | yes |
-| recovery from a +1 dBFS burst of 512 cycles, back to -6 dBFS | 11 cycles | 128 cycles | yes |
+| peak SNDR against amplitude | 73.5 dB at -1 dBFS | 64 dB | yes |
+| dynamic range, from -60 dBFS | 74.6 dB | 72 dB (stretch) | yes |
+| SNDR at 0.7, 0.8, 0.9, 1.0 of nominal RC | 67.5, 74.0, 73.9, 73.5 dB | 64 dB | yes |
+| SNDR at 1.1, 1.2, 1.3, 1.4 of nominal RC | 72.6, 71.9, 69.3, 68.1 dB | 64 dB | yes |
+| recovery after 200 cycles of TEST with both integrators railed | 14 cycles | 128 cycles | yes |
+| recovery from a +1 dBFS burst of 512 cycles, back to -6 dBFS | 12 cycles | 128 cycles | yes |
 
 RC is scaled by scaling C1 and C2 together, with every other parameter at tt.
-The corners reach 0.73 of nominal (ff_cold) and 1.33 (ss_hot), and their own
-model runs in section 5 give 73.0 dB and 68.4 dB at worst. Between 0.8 and
-0.7 of nominal RC the peak SNDR falls by 13 dB, so ff_cold sits about 5% from
-that edge. The model at 0.7 of nominal RC gives 75.3 dB when the Rs node
-carries the 0.22 pF of the plan in place of the measured 1.08 pF (a single
-model run of 2026-12-20 on the same parameters, recorded with the failure
-note on the Rs node capacitance), so the Rs pole causes the miss. It stays in `signoff/pending`. The loop has recovered
-at the first cycle after which both integrator outputs stay within 1.25 times
-the largest value they reach in the same run without the event.
+The corners reach 0.73 of nominal (ff_cold) and 1.33 (ss_hot). The model of
+commit b34e2a5 gave 62.1 dB at 0.7 of nominal RC. It counted the loop delay
+from the CLK pin and held the input unequally over the split step, and with
+both fixed the loop keeps 67.5 dB there. The loop has recovered at the first
+cycle after which both integrator outputs stay within 1.25 times the largest
+value they reach in the same run without the event.
 
 ![SNDR against input amplitude](sndr_amplitude.png)
 
@@ -370,8 +393,76 @@ the largest value they reach in the same run without the event.
 
 ![Peak SNDR against RC](sndr_rc.png)
 
+`make codes` of 2026-12-21 at commit 78d0a3c compares the codes of the
+model with those of the transistors at ff_cold and -1/4 of full scale, where
+the loop is fastest. The table gives how often each code is used over the
+128-cycle window. The transistors use six levels and the model four, and
+their spreads (standard deviation of the code) are 0.264 and 0.223. The
+number of levels moves between four and six when the DAC delay is moved by
+0.1 to 0.5 ns, so the histogram is the better comparison.
 
-## 11. Verification and CI cost
+| Ones | 0 | 1 | 2 | 3 | 4 | 5 | Mean code |
+|---|---|---|---|---|---|---|---|
+| transistors (dc testbench, extracted first integrator) | 1 | 10 | 47 | 49 | 18 | 3 | -0.2455 |
+| model (noise off, same corner's parameters) | 0 | 7 | 51 | 53 | 17 | 0 | -0.2500 |
+
+## 11. Alias rejection
+
+The continuous-time loop filters the input before the quantizer samples it,
+so a tone near a multiple of the clock is attenuated before it folds into
+the band. `make alias` of 2026-12-21 at commit 78d0a3c measures it on the
+model with its noise off and parameters without mismatch from the block
+simulations at tt and at ss_hot, the corner with the lowest model SNDR
+without mismatch. Each input is a coherent -6 dBFS tone. The rejection is
+the level of the in-band tone at f that the input produces, below the level
+that an input at f itself produces. Records are 32768 cycles, or 131072
+where the image lay near the floor of the shorter record. A figure marked
+">" is a bound, because the image still lay within 10 dB of the record's
+floor. Without noise the model settles into a periodic pattern for such
+small inputs at tt, so the images of the 112 kHz tone there show no in-band
+content at all and give only a bound.
+
+| Corner | f | fs - f | fs + f | 2 fs - f |
+|---|---|---|---|---|
+| tt | 112.3 kHz | more than 136 dB | more than 136 dB | more than 114 dB |
+| tt | 625 kHz | 76.8 dB | 76.4 dB | more than 82 dB |
+| ss_hot | 112.3 kHz | 107.7 dB | 108.6 dB | more than 124 dB |
+| ss_hot | 625 kHz | 78.1 dB | 78.1 dB | 98.1 dB |
+
+At the band edge an input at fs - 625 kHz is rejected by at least 76 dB,
+and near 112 kHz by about 108 dB. These figures come from the model. The
+model matches the transistors on the DC transfer, on the code histogram of
+section 10 and on a long sine at tt (section 12).
+
+## 12. Long sine, transistors against the model
+
+`make longsine` runs the whole transistor modulator (schematic blocks with
+the extracted first integrator, no mismatch, trim code 8 on every
+comparator) on a -3 dBFS sine at 136.7 kHz for 2048 cycles after 40 of
+settling, at tt and ss_cold, and the model on the parameters of the same
+corners with its noise off. The transistor runs were made on the cells of
+commit 16a953e and took about 100 CPU minutes each, and the model runs at
+commit 78d0a3c. ngspice's devices are silent in transient, so neither view
+carries thermal noise. The table gives SNDR over 625 kHz and the second and
+third harmonics against the signal.
+
+| Corner | View | SNDR | HD2 | HD3 |
+|---|---|---|---|---|
+| tt | transistors | 71.9 dB | -83.7 dBc | -87.0 dBc |
+| tt | model | 70.6 dB | -86.1 dBc | -82.3 dBc |
+| ss_cold | transistors | 64.4 dB | -74.0 dBc | -78.3 dBc |
+| ss_cold | model | 66.5 dB | -88.5 dBc | -83.9 dBc |
+
+At tt the two views agree within 1.3 dB of SNDR and 5 dB on both harmonics.
+At ss_cold the transistors are 2.1 dB under the model, with a second
+harmonic 14.5 dB higher. An even-order mechanism on transistors is missing
+from the model there, which leaves the transistors 0.4 dB over the 64 dB
+SNDR limit before mismatch and noise. The mechanism is not yet found, and
+the gap stays open in `signoff/pending`.
+
+![Long-sine spectra of the transistors and the model](longsine.png)
+
+## 13. Verification and CI cost
 
 The project's sign-off command `signoff` runs every testbench at every corner
 that its rows name and judges each figure against the specification's limit.
@@ -381,30 +472,34 @@ modulator, and the drawn first integrator (DRC in the kit's KLayout deck and
 Magic's full rules, LVS in netgen, extraction). Four planted faults, each a
 patch applied to a copy of the project, must fail their rows.
 
-The clean-clone `.ci/run` of 2026-12-20 at commit 6473be6 passed with an
-empty HOME in 45.0 minutes of wall time on 8 cores and used 283 CPU minutes.
-Both configurations end SIGNOFF PASS. The table gives the CPU time of each
-testbench in that run.
+The clean-clone `.ci/run` of 2026-12-21 at commit 96f2ce3 passed with an
+empty HOME in 81.0 minutes of wall time on 8 cores and used 465 CPU minutes.
+Both configurations end SIGNOFF PASS. The host was slower than on
+2026-12-20 (the unchanged dc testbench took 1.6 times as long). The table
+gives the CPU time of each testbench in that run.
 
 | Testbench | Runs | CPU a run | Total |
 |---|---|---|---|
-| trim | 96 | 44 to 80 s | 96.3 min |
-| dc | 10 | 272 to 371 s | 52.8 min |
-| agree | 5 | 465 to 571 s | 44.6 min |
-| startup | 5 | 379 to 418 s | 33.7 min |
-| model | 10 | 98 to 144 s | 20.5 min |
-| flow | 1 | 296 s | 4.9 min |
-| qswitch, isolation, ota1, ota2, bias | 25 | 2 to 51 s | 10.0 min |
-| dac_unit | 50 | 0.7 to 1.5 s | 0.9 min |
+| trim | 96 | 67 to 114 s | 136.7 min |
+| dc | 10 | 478 to 603 s | 90.4 min |
+| agree | 5 | 815 to 957 s | 74.2 min |
+| model | 10 | 225 to 300 s | 46.3 min |
+| startup | 5 | 416 to 476 s | 36.4 min |
+| endtoend | 1 | 674 s | 11.2 min |
+| flow | 1 | 504 s | 8.4 min |
+| qswitch, isolation, ota1, ota2, bias | 25 | 1 to 87 s | 19.2 min |
+| dac_unit | 50 | 0.6 to 2.9 s | 1.2 min |
 | controller, reset | 2 | 0.3 s | under 0.1 min |
-| planted faults | 16 | | about 18 min |
-| integrator1 configuration | 1 | about 40 s | 1 min |
+| planted faults | 16 | | 19.9 min of wall time |
+| integrator1 configuration | 1 | about 62 s | 1.0 min |
 
-This misses the plan's budget of 210 CPU minutes and 30 minutes on 8 cores,
-and on 2 cores the run would take about 140 minutes, over the 120-minute
-limit of a CI run. The README (section 4) records the three attempts made to
-cut it, and the budget stays open in `signoff/pending`.
+This misses the 270 CPU minutes and 45 minutes on 8 cores set for this
+stage, and on 2 cores the run would take about 230 minutes, over the
+120-minute limit of a CI run. The README (section 4) records the attempts
+made to cut it, and the budget stays open in `signoff/pending`.
 
 The longer runs are kept out of CI and recorded in this datasheet and the
 README: `make offsets` (section 6), `make power` (section 7), `make model`
-(section 10), `make crossed` and `make mismatch`.
+(section 10), `make codes` (section 10), `make alias` (section 11),
+`make longsine` (section 12), `make endtoend` (section 4), `make crossed`
+and `make mismatch`.
