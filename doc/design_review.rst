@@ -74,9 +74,11 @@ or run that covers it.
      - The loop is designed for -30% to +40% of nominal RC, with an
        out-of-band NTF gain of 3.
      - Row ``model_sndr`` at every corner (bench ``model``) and the recorded
-       model sweep of RC from 0.7 to 1.4 (``make model``). The sweep misses
-       64 dB at 0.7 (62.1 dB), because the Rs node carries 1.08 pF in place
-       of the 0.2 pF planned. The miss stays in the pending list.
+       model sweep of RC from 0.7 to 1.4 (``make model``). With the model of
+       commit b34e2a5 the sweep missed 64 dB at 0.7 (62.1 dB). With the
+       model's delays counted from the buffered clock and its input held
+       exactly over every step (R25, R26) it gives 67.5 dB there, and every
+       point from 0.7 to 1.4 meets 64 dB.
    * - R5
      - With k1 = 0.40 the first integrator swings +-0.47 V a side at -2 dBFS,
        0.21 V under VDD at ss_cold, and clips.
@@ -244,7 +246,7 @@ or run that covers it.
        cycle, which is what the offset row defines.
      - Row ``comparator_offset`` (static). The model takes each comparator's
        decision delay and offset after trim, and row ``model_agreement``
-       compares it with the transistors, which carry this memory (0.16% of
+       compares it with the transistors, which carry this memory (0.15% of
        full scale at worst).
    * - R20
      - The controller had only run against the model's quantizer, where a

@@ -29,3 +29,12 @@ None yet. A lower Rs with a larger ELD current, or series switches and
 comparator input pairs with less capacitance, would move the pole back
 towards 1 ns. Each changes the quantizer, its trim and isolation testbenches
 and the loop coefficients, so the miss stays open in ``signoff/pending``.
+
+4. Later runs
+-------------
+
+The model of commit b34e2a5 also counted the loop delay from the CLK pin
+and held the input unequally over the split step. With both fixed,
+``make model`` at commit 78d0a3c gives 67.5 dB at 0.7 of nominal RC, so the
+sweep now meets 64 dB at every point and the row left the pending list. The
+Rs pole is still near 4.4 ns and is carried by the model at every corner.
