@@ -21,5 +21,10 @@ real ties. Gear integration and a 0.5 ns step limit did not help.
 3. Fix
 ------
 
-The trim testbench uses ngspice's sparse solver. Codes and switching
-points agreed exactly with the KLU runs where those finished.
+The code search in TEST runs on ngspice's sparse solver. Once the run has
+moved to its own supply and temperature, with the TEST ties open, it
+switches to KLU. The 96 runs of comparator_offset on the sparse solver
+(signoff sim at commit 72e3b92) and the same 96 runs with KLU after the move
+(signoff run at commit 96f2ce3, and 54 of them again with signoff sim at
+commit 154f5a0) found the same codes and the same switching points in every
+run.
