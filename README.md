@@ -292,8 +292,9 @@ same run would be about 290 CPU minutes. The changes of this stage moved
 each bench as follows, each against its own earlier run on a like host
 where one exists. The startup testbench ends at 6 us in place of 12.5 us,
 which halves it. KLU in the trim session after its move to the supply and
-temperature of the measurement saves about 12% of a trim run (two sets of
-all 96 runs on the same host under a like load), and all 96 runs give the
+temperature of the measurement saves about 10% of a trim run (54 runs of
+each kind on the same host under a like load, and two matched pairs run
+side by side at ss_cold, 125 C, 1.62 V), and all 96 runs give the
 same codes and switching points with and without it (the set without KLU,
 in the new compatibility mode, compared with this CI run).
 The model testbench now solves the DAC units twice and measures C1 and C2
