@@ -31,10 +31,11 @@ QUANTIZER_HZ = 100e6           # Rs pole and switch delay read here
 OFFSET_RESOLUTION_V = 0.004    # two decisions a comparator, against 125 mV between thresholds
 FATAL_TEXT = ("timestep too small", "singular matrix", "no convergence", "error")
 CAPACITOR_HZ = 1e6             # C1 and C2 read here
-PATH_TOLERANCE = 1e-4          # DAC unit currents of the two sweep directions, relative
+PATH_TOLERANCE = 1e-4          # DAC unit currents of the two solution paths, relative
 # Source stepping at once, where the deck has no open-loop amplifier. The DAC
-# and amplifier decks keep ngspice's default gmin stepping: with mismatch,
-# source stepping put DAC2 units 2 to 3% off (tt, seeds 1 and 2).
+# and amplifier decks solve their first operating point by ngspice's default
+# gmin stepping: with mismatch, source stepping alone put DAC2 units 2 to 3%
+# off (tt, seeds 1 and 2).
 OPERATING_POINT = ".option gminsteps=0"
 LEAF_CELLS = ("integrator1", "ota2", "dac2_unit", "eld_unit", "bias", "clock_buffer", "retime_flop",
               "comparator", "trim_dac", "quantizer_ladder", "quantizer_bias")
@@ -70,6 +71,66 @@ def run_ngspice(folder, name, text):
 
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+# ------------------------------------------------------------------------------
+# Operating points as starting points
+# ------------------------------------------------------------------------------
+# signoff's decks run in HSPICE compatibility mode, in which ngspice solves
+# each point of a DC sweep, and the operating point under each AC or noise
+# analysis, from scratch. In the DAC and amplifier testbenches each of those
+# goes through failed dynamic gmin stepping and then true gmin stepping, a few
+# seconds a point. So the circuit is solved once that way, and every later
+# analysis starts from that solution through .nodeset lines, from which
+# Newton's method converges in a few iterations to the same solution.
+
+def node_voltages(text):
+    """Node voltages printed by 'print all' after an operating point, as {node: volts}.
+
+    Branch currents and device-internal nodes, whose names hold '#', are left out.
+    """
+    voltages = {}
+    for line in text.splitlines():
+        match = re.fullmatch(rf"\s*(\S+)\s*=\s*(\S+)\s*", line)
+        if not match or "#" in match.group(1):
+            continue
+        if not re.fullmatch(NUMBER, match.group(2)):
+            raise BlockError(f"node {match.group(1)} reads {match.group(2)!r}, not a number")
+        value = float(match.group(2))
+        if not math.isfinite(value):
+            raise BlockError(f"node {match.group(1)} is not a number")
+        voltages[match.group(1).lower()] = value
+    if not voltages:
+        raise BlockError("no node voltage printed")
+    return voltages
+
+
+def nodeset_lines(voltages):
+    return [f".nodeset v({node})={volts:.12g}" for node, volts in sorted(voltages.items())]
+
+
+def solve_points(folder, name, circuit, points):
+    """Solves the circuit from scratch at each point and writes NAME_POINT.nodesets.
+
+    points maps a point's name to the control lines that set it. Returns the
+    paths of the files, in the order of points.
+    """
+    control = [".control", "set num_threads=1", "option numdgt=12"]
+    for point, lines in points.items():
+        control += [*lines, "op", f"print all > {name}_{point}.txt"]
+    run_ngspice(folder, name, "\n".join(circuit + control + [".endc", ".end"]) + "\n")
+    paths = []
+    for point in points:
+        try:
+            with open(os.path.join(folder, f"{name}_{point}.txt")) as handle:
+                voltages = node_voltages(handle.read())
+        except OSError as error:
+            raise BlockError(f"{name}: no operating point for {point}: {error.strerror}")
+        path = os.path.join(folder, f"{name}_{point}.nodesets")
+        with open(path, "w") as handle:
+            handle.write("\n".join(nodeset_lines(voltages)) + "\n")
+        paths.append(path)
+    return paths
 
 
 def printed_steps(output, expected):
@@ -178,16 +239,16 @@ def modulator_sources(positive, negative, first_edge_s, supplies=()):
 DAC_STEPS = ["base"] + [f"unit{k}" for k in range(UNITS)] + ["input", "swing_up", "swing_down"]
 DAC_VECTORS = ["i(vg1p)", "i(vg1n)", "i(vg2p)", "i(vg2n)", "i(vep)", "i(ven)",
                "v(out1p)", "v(out1n)", "v(out2p)", "v(out2n)", "v(vcm)"]
-DAC_BACK_STEPS = DAC_STEPS[:UNITS + 1]
+DAC_PATH_STEPS = DAC_STEPS[:UNITS + 1]
 
 
-def dac_deck(header, netlist):
-    """One DC sweep of a step selector: each point sets the switch lines, input and virtual grounds.
+def dac_circuit(header, netlist):
+    """The DAC testbench's circuit: a step selector sets the switch lines, input and virtual grounds.
 
     Point 0 has every unit at D = 0, point k + 1 turns unit k alone to D = 1,
     the next steps the input for Rin, and the last two rail both OTAs each way.
-    A second sweep then solves the unit points again in reverse, starting from
-    the railed OTAs, as a second solution path.
+    DAC2 has ammeters of its own, so the current that OTA1's open-loop output
+    drives through R2 is not in its reading.
     """
     lines = head("DAC unit currents, Rin and OTA swing", header, netlist) + SUPPLIES + [QUANTIZER_BIAS]
     lines.append("vsel   sel   0 0")
@@ -212,7 +273,9 @@ def dac_deck(header, netlist):
         "vg1n   vg1n  g1n 0",
         f"bg1p   g1p   vcm v = {drive}",
         f"bg1n   g1n   vcm v = -({drive})",
-        "xint2  out1p out1n vg2p vg2n out2p out2n vcm ib2 vdd 0 integrator2",
+        "xint2  out1p out1n r2p r2n out2p out2n vcm ib2 vdd 0 integrator2",
+        "vr2p   r2p   g2p 0",
+        "vr2n   r2n   g2n 0",
         "vg2p   vg2p  g2p 0",
         "vg2n   vg2n  g2n 0",
         f"bg2p   g2p   vcm v = {drive}",
@@ -224,14 +287,23 @@ def dac_deck(header, netlist):
     ]
     lines += [f"xd2u{k} d{k} db{k} d{k} db{k} vg2p vg2n vbp vbpc vbn vbnc vdd 0 dac2_unit" for k in range(UNITS)]
     lines += [f"xeld{k} d{k} db{k} d{k} db{k} ep en vbpe vbpce vbne vbnce vdd 0 eld_unit" for k in range(UNITS)]
-    lines += ["", ".control", "set num_threads=1", "option numdgt=12",
-              "set wr_singlescale", "set wr_vecnames",
-              f"dc vsel 0 {len(DAC_STEPS) - 1} 1",
-              f"wrdata dacs.dat {' '.join(DAC_VECTORS)}",
-              f"dc vsel {len(DAC_BACK_STEPS) - 1} 0 -1",
-              f"wrdata dacs_back.dat {' '.join(DAC_VECTORS)}",
-              ".endc", ".end"]
-    return "\n".join(lines) + "\n"
+    return lines + [""]
+
+
+# Each sweep starts every point from one operating point solved beforehand:
+# the points of the DAC table from the base point found by gmin stepping, and
+# the base and unit points a second time from the base point found by source
+# stepping, as a second solution path.
+DAC_START_POINTS = {"base": [], "stepped": ["option gminsteps=0"]}
+
+
+def dac_deck(circuit, nodesets, table, steps):
+    return "\n".join(circuit + [
+        f".include {nodesets}", "", ".control", "set num_threads=1", "option numdgt=12",
+        "set wr_singlescale", "set wr_vecnames",
+        f"dc vsel 0 {len(steps) - 1} 1",
+        f"wrdata {table} {' '.join(DAC_VECTORS)}",
+        ".endc", ".end"]) + "\n"
 
 
 def dac_steps(table, names=DAC_STEPS):
@@ -265,14 +337,14 @@ def read_dac_table(folder, name):
         raise BlockError(f"{name}: {error}")
 
 
-def check_paths(forward, back, tolerance=PATH_TOLERANCE):
+def check_paths(first, second, tolerance=PATH_TOLERANCE):
     """Fails when a DAC unit current differs between the two solution paths by more than tolerance.
 
     Returns the largest relative difference found.
     """
     worst = 0.0
     for name in ("dac1_unit_a", "dac2_unit_a", "eld_unit_a"):
-        for k, (one, other) in enumerate(zip(forward[name], back[name])):
+        for k, (one, other) in enumerate(zip(first[name], second[name])):
             if one <= 0 or other <= 0:
                 raise BlockError(f"{name}[{k}] is {one:.4g} A on one path and {other:.4g} A on the other")
             difference = abs(one - other) / max(one, other)
@@ -480,7 +552,7 @@ def balance_v(dac1_unit_a, rin_ohm):
     return 2 * rin_ohm * (sum(units[:4]) - sum(units[4:]))
 
 
-def amplifier_deck(header, netlist, balance):
+def amplifier_circuit(header, netlist, balance):
     lines = head("loop filter gain, bandwidth, input noise and Rs node", header, netlist) + REFERENCES
     on = " ".join(["one"] * 4 + ["zero"] * 3)
     off = " ".join(["zero"] * 4 + ["one"] * 3)
@@ -511,7 +583,12 @@ def amplifier_deck(header, netlist, balance):
     ]
     lines += [f"xeld{k} {a} {b} {a} {b} qp qn vbpe vbpce vbne vbnce vdd 0 eld_unit"
               for k, (a, b) in enumerate(zip(on.split(), off.split()))]
-    lines += [
+    return lines + [""]
+
+
+def amplifier_deck(circuit, nodesets):
+    lines = circuit + [
+        f".include {nodesets}",
         "",
         ".control", "set num_threads=1", "set numdgt=12",
         "op", "echo step levels", f"print {' '.join(AMPLIFIER_STEPS['levels'])}",
@@ -567,8 +644,10 @@ def quantizer_figures(steps, rs_ohm):
 # DAC driver delay
 # ------------------------------------------------------------------------------
 # Each switch line carries 25 fF of wire and, as an estimate, 75 fF of the
-# gates of its 21 units. CMP0 rises at 5 ns and falls at 30 ns, well before
-# the falling edges at 14.5 ns and 39.5 ns that retime it. The delay is taken
+# gates of its 21 units. CMP0 rises at 5 ns and 55 ns and falls at 30 ns and
+# 80 ns, well before the falling edges that retime it. Two cycles of input
+# are needed because the retiming flop may start with its output high, and
+# then only the second cycle moves every line both ways. The delay is taken
 # from the rising edge of the buffered clock, where the comparators sample, so
 # it holds the buffer's duty-cycle error as well as the driver. CLKI carries
 # an estimate of the comparators' clock gates and wire, about 22 fF a
@@ -600,7 +679,7 @@ def driver_deck(header, netlist):
         lines += [f"c{prefix}{k} {prefix}{k} 0 100f" for k in range(UNITS)]
     lines += ["", OPERATING_POINT, "", ".control", "set num_threads=1",
               "save v(clki) v(d0) v(db0) v(dp0) v(dpb0)",
-              "tran 0.05n 60n 0 0.1n", "set wr_singlescale", "set wr_vecnames",
+              "tran 0.05n 110n 0 0.1n", "set wr_singlescale", "set wr_vecnames",
               "wrdata driver.dat v(clki) v(d0) v(db0) v(dp0) v(dpb0)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -611,9 +690,17 @@ def driver_delay_s(table, vdd, period_s=PERIOD_S):
     The model samples on that rising edge and switches its DACs half a period
     and this delay later.
     """
-    time = waveform.column(table, "time")
-    lines = [waveform.column(table, name) for name in ("v(d0)", "v(db0)", "v(dp0)", "v(dpb0)")]
-    delay = decision_delay_s(time, waveform.column(table, "v(clki)"), lines, vdd) - period_s / 2
+    time = np.asarray(waveform.column(table, "time"), dtype=float)
+    clock = np.asarray(waveform.column(table, "v(clki)"), dtype=float)
+    names = ("v(d0)", "v(db0)", "v(dp0)", "v(dpb0)")
+    lines = [np.asarray(waveform.column(table, name), dtype=float) for name in names]
+    edges = waveform.crossings(time, clock, vdd / 2, +1)
+    for name, line in zip(names, lines):
+        for direction, sense in ((+1, "rises"), (-1, "falls")):
+            moves = waveform.crossings(time, line, vdd / 2, direction)
+            if len(edges) == 0 or not np.any(moves > edges[0]):
+                raise BlockError(f"{name} never {sense} after a clock edge, so one of its edges is not timed")
+    delay = decision_delay_s(time, clock, lines, vdd) - period_s / 2
     if not 0 < delay < period_s / 2:
         raise BlockError(f"the DAC switches {delay * 1e9:.3f} ns after the falling edge, outside the half cycle")
     return delay
@@ -701,20 +788,25 @@ def environment():
 def parameters(run, with_trim=True):
     """The model's parameters from this run's block simulations."""
     folder, header, netlist = run["folder"], run["header"], run["netlist"]
-    run_ngspice(folder, "dacs", dac_deck(header, netlist))
+    circuit = dac_circuit(header, netlist)
+    base, stepped = solve_points(folder, "dacs_op", circuit, DAC_START_POINTS)
+    run_ngspice(folder, "dacs", dac_deck(circuit, base, "dacs.dat", DAC_STEPS))
+    run_ngspice(folder, "dacs_stepped", dac_deck(circuit, stepped, "dacs_stepped.dat", DAC_PATH_STEPS))
     try:
         dacs = dac_figures(dac_steps(read_dac_table(folder, "dacs.dat")))
-        back = unit_currents(dac_steps(read_dac_table(folder, "dacs_back.dat"), DAC_BACK_STEPS))
+        second = unit_currents(dac_steps(read_dac_table(folder, "dacs_stepped.dat"), DAC_PATH_STEPS))
     except waveform.BenchError as error:
         raise BlockError(f"dacs: {error}")
-    path_difference = check_paths(dacs, back)
+    path_difference = check_paths(dacs, second)
     print(f"DAC unit currents of the two solution paths within {100 * path_difference:.5f}%", file=sys.stderr)
     passives = passive_figures(printed_steps(run_ngspice(folder, "passives", passives_deck(header)),
                                              {"resistors": ["i(vr2)", "i(vrs)"]}))
     capacitors = capacitor_figures(printed_steps(run_ngspice(folder, "capacitors", capacitors_deck(header, netlist)),
                                                  {"capacitors": CAPACITOR_VECTORS}))
     balance = balance_v(dacs["dac1_unit_a"], dacs["rin_ohm"])
-    steps = ac_points(printed_steps(run_ngspice(folder, "amplifiers", amplifier_deck(header, netlist, balance)),
+    amplifier = amplifier_circuit(header, netlist, balance)
+    rest, = solve_points(folder, "amplifiers_op", amplifier, {"rest": []})
+    steps = ac_points(printed_steps(run_ngspice(folder, "amplifiers", amplifier_deck(amplifier, rest)),
                                     AMPLIFIER_STEPS))
     amplifiers = amplifier_figures(steps)
     node = quantizer_figures(steps, passives["rs_ohm"])

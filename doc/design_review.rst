@@ -323,7 +323,9 @@ or run that covers it.
      - Both delays are read against the buffered clock (CLKI), which carries
        an estimate of the comparators' clock load. At tt the DAC delay fell
        from 1.646 ns to 1.463 ns and the decision delay from 1.13 ns to
-       0.87 ns.
+       0.87 ns. The driver testbench runs two cycles of input, because at
+       ff_cold the retiming flop could start high and leave each switch
+       line one edge, and it fails when a line lacks either edge.
      - Model parameters; ``make codes``, the code histogram of the model
        against the transistors at ff_cold and -1/4 of full scale.
    * - R27
@@ -342,12 +344,13 @@ or run that covers it.
        model's DAC testbench moved unit 3 of each DAC by 0.12 to 0.19% and
        the model's SNDR by 1.2 dB.
      - medium
-     - The DAC testbench solves its unit points a second time in reverse from
-       the railed amplifiers, and the run fails when any unit current
-       differs between the two paths by more than 0.01%. The DAC and
-       amplifier testbenches still go through failed dynamic gmin stepping,
-       because source stepping at once moved DAC2 units by 2 to 3% under
-       mismatch.
+     - The DAC and amplifier testbenches solve their operating point once
+       and start every later point from it through ``.nodeset`` lines, so no
+       point goes through failed gmin stepping. The DAC table is solved a
+       second time from an operating point found by source stepping, and the
+       run fails when any unit current differs between the two paths by more
+       than 0.01%. DAC2 has ammeters of its own, apart from the current that
+       OTA1 drives through R2.
      - The two-path check in every ``model`` and ``agree`` run; rows
        ``dac1_unit_sigma`` and ``model_sndr``.
    * - R34

@@ -177,6 +177,36 @@ def test_capacitance_deck_without_its_integrator_fails(tmp_path):
         blocks.run_ngspice(str(tmp_path), "capacitors", deck)
 
 
+# ------------------------------------------------------------------------------
+# Operating points as starting points
+# ------------------------------------------------------------------------------
+
+def test_node_voltages_skip_branches_and_internal_nodes():
+    text = "vdd#branch = -1.0e-03\nxbias.vbo = 5.1e-01\nVBP = 4.2e-01\nm.x1.m1#dbody = 0.1\n"
+    assert blocks.node_voltages(text) == {"xbias.vbo": 0.51, "vbp": 0.42}
+    assert blocks.nodeset_lines({"vbp": 0.42, "a": -1.5}) == [".nodeset v(a)=-1.5", ".nodeset v(vbp)=0.42"]
+
+
+@pytest.mark.parametrize("text", ["", "no values here\n", "vbp = nan\n", "vbp = 0.4x\n"])
+def test_node_voltages_fail_on_a_missing_or_garbled_print(text):
+    with pytest.raises(blocks.BlockError):
+        blocks.node_voltages(text)
+
+
+def test_solved_points_start_a_divider_at_each_of_its_settings(tmp_path):
+    circuit = ["divider", "v1 a 0 1.0", "r1 a b 1k", "r2 b 0 3k", ""]
+    low, high = blocks.solve_points(str(tmp_path), "divider", circuit,
+                                    {"low": [], "high": ["alter v1 dc = 2.0"]})
+    assert open(low).read().splitlines() == [".nodeset v(a)=1", ".nodeset v(b)=0.75"]
+    assert open(high).read().splitlines() == [".nodeset v(a)=2", ".nodeset v(b)=1.5"]
+
+
+def test_solved_points_fail_when_a_point_is_not_solved(tmp_path):
+    with pytest.raises(blocks.BlockError):
+        blocks.solve_points(str(tmp_path), "divider", ["divider", "v1 a 0 1.0", "r1 a b 1k", ""],
+                            {"low": ["alter v2 dc = 1"]})
+
+
 def amplifier_steps(gain1=2000.0, gbw1=1.2e8, noise=3e-8, out1p=0.95):
     slope = blocks.SLOPE_HZ
     return {
@@ -266,12 +296,14 @@ def test_decision_delay_fails_without_a_change():
         blocks.decision_delay_s(time, np.zeros_like(time), [clock], 1.8)
 
 
-def driver_table(high, switch, period=25e-9):
-    """A buffered clock high for high seconds from 2 ns, and a switch line that moves switch seconds after it rises."""
-    time = np.arange(0, 2.5 * period, 0.01e-9)
+def driver_table(high, switch, fall=None, period=25e-9):
+    """A buffered clock high for high seconds from 2 ns, and switch lines that move switch seconds
+    after it rises in the first cycle and fall seconds after it rises in the second."""
+    fall = switch if fall is None else fall
+    time = np.arange(0, 3.5 * period, 0.01e-9)
     clock = np.where(((time - 2e-9) % period) < high, 1.8, 0.0)
     clock[time < 2e-9] = 0.0
-    line = np.where(time >= 2e-9 + switch, 1.8, 0.0)
+    line = np.where((time >= 2e-9 + switch) & (time < 2e-9 + period + fall), 1.8, 0.0)
     return {"time": time, "v(clki)": clock, "v(d0)": line, "v(db0)": 1.8 - line,
             "v(dp0)": line, "v(dpb0)": 1.8 - line}
 
@@ -280,6 +312,18 @@ def test_driver_delay_counts_from_half_a_period_after_the_buffered_rising_edge()
     assert blocks.driver_delay_s(driver_table(12.5e-9, 14.0e-9), 1.8) == pytest.approx(1.5e-9, abs=0.02e-9)
     # a buffered clock high for 12.2 ns: the same driver switches 0.3 ns sooner after sampling
     assert blocks.driver_delay_s(driver_table(12.2e-9, 13.7e-9), 1.8) == pytest.approx(1.2e-9, abs=0.02e-9)
+
+
+def test_driver_delay_is_the_slower_edge_in_either_order():
+    assert blocks.driver_delay_s(driver_table(12.5e-9, 14.0e-9, 14.3e-9), 1.8) == pytest.approx(1.8e-9, abs=0.02e-9)
+    assert blocks.driver_delay_s(driver_table(12.5e-9, 14.3e-9, 14.0e-9), 1.8) == pytest.approx(1.8e-9, abs=0.02e-9)
+
+
+def test_driver_delay_fails_when_a_line_moves_one_way_only():
+    table = driver_table(12.5e-9, 14.0e-9)
+    table["v(db0)"] = np.where(table["time"] >= 2e-9 + 14.0e-9, 0.0, 1.8)
+    with pytest.raises(blocks.BlockError):
+        blocks.driver_delay_s(table, 1.8)
 
 
 def test_driver_delay_outside_the_half_cycle_fails():
@@ -302,7 +346,7 @@ def test_dac_sweep_rows_become_steps():
 
 
 def test_dac_sweep_reads_in_either_direction():
-    names = blocks.DAC_BACK_STEPS
+    names = blocks.DAC_PATH_STEPS
     table = {"v-sweep": np.arange(len(names), dtype=float)[::-1]}
     for index, vector in enumerate(blocks.DAC_VECTORS):
         table[vector] = np.arange(len(names))[::-1] + 100.0 * index

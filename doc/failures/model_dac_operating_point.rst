@@ -31,13 +31,26 @@ The capacitance and driver testbenches, which hold no open-loop amplifier,
 go to source stepping at once (gminsteps=0) and skip the failed dynamic gmin
 stepping.
 
-4. Open
--------
+4. Second cause and final fix
+-----------------------------
 
-Source stepping at once was tried in the DAC and amplifier testbenches too.
-Without mismatch it agreed with true gmin stepping within 0.002% and cut the
-DAC testbench from about 70 s to 29 s of CPU at tt, but with mismatch it put
-DAC2 unit 3 3% and unit 6 2% low at seed 1, and DAC2 unit 5 1.8% low at seed
-2 (model bench at tt, commit becc7f8), and the model's peak SNDR fell from
-70.0 and 74.5 dB to 65.2 and 67.6 dB. Those two testbenches therefore keep
-ngspice's default stepping, and its failed dynamic gmin stepping.
+signoff's decks run in HSPICE compatibility mode, in which ngspice solves
+every point of a DC sweep, and the operating point under each AC and noise
+analysis, from scratch instead of from the point before. Source stepping at
+once was tried in the DAC and amplifier testbenches: without mismatch it
+agreed with true gmin stepping within 0.002% and cut the DAC testbench from
+about 70 s to 29 s of CPU at tt, but with mismatch it put DAC2 unit 3 3% and
+unit 6 2% low at seed 1 (model bench at tt, commit becc7f8). Part of that
+was the DAC2 ammeter, which also carried the current that OTA1's open-loop
+output drives through R2.
+
+DAC2 now has ammeters of its own. Each of the two testbenches solves its
+operating point once from scratch and writes every node voltage as a
+``.nodeset`` line, and every later point or analysis starts from those
+lines, from which Newton's method converges without any stepping. The DAC
+table starts from the base point found by gmin stepping, and its second
+solution path starts from the base point found by source stepping. At tt
+with mismatch seed 1 the two paths agree within 2e-8%, the unit currents
+equal those of the old testbench within 2e-8, and the DAC testbench takes
+23 s of CPU in place of 90 s, the amplifier testbench 30 s in place of 53 s
+(single runs of each testbench at tt, seed 1, 2026-12-21).
