@@ -44,7 +44,7 @@ Rin, so full scale tracks the input resistors.
 ## 2. Results
 
 The table below gives every figure of the specification's rows, from the
-`signoff run` of the clean-clone `.ci/run` of 2026-12-21 at commit 96f2ce3,
+`signoff run` of the clean-clone `.ci/run` of 2026-12-21 at commit 055ea08,
 at the five locked corners (tt; ss_cold and ss_hot at
 1.62 V; ff_cold and ff_hot at 1.98 V; -40 C and 125 C). Each is the worst over
 those corners unless a corner is named. The view column says what was
@@ -70,8 +70,8 @@ extracted for capacitance, with the other blocks as schematic.
 | comparator_offset | worst offset after trim, 8 seeds, tt, ss_cold, ff_hot, every supply and temperature | 12 mV | 7.5 mV (ss_cold, 125 C, 1.62 V, seed 3) | schematic | yes |
 | comparator_offset_stretch | the same, stretch row | 8 mV | 7.5 mV | schematic | yes |
 | dac1_unit_sigma | DAC1 unit current sigma, 50 seeds, tt | 0.15% | 0.069% | schematic | yes |
-| model_sndr | model peak SNDR over 625 kHz, 2 seeds a corner | 64 dB min | 66.8 dB (ss_cold, seed 1) | model | yes |
-| model_dr_stretch | model dynamic range, stretch row | 72 dB min | 74.1 dB (ss_hot, seed 1) | model | yes |
+| model_sndr | model peak SNDR over 625 kHz, 2 seeds a corner | 64 dB min | 68.5 dB (ss_cold, seed 1) | model | yes |
+| model_dr_stretch | model dynamic range, stretch row | 72 dB min | 74.1 dB (tt, seed 1) | model | yes |
 | model_agreement | model against transistors at -1/2 and +1/2 of FS | 1% of FS | 0.15% (ss_cold and ss_hot) | model and extracted | yes |
 | logic_bench, logic_bench_checks | controller testbench failures, items compared | 0; 20 min | 0 of 323 | RTL, Icarus | yes |
 | logic_reset, logic_reset_outputs | output bits X or Z after reset, bits examined | 0; 10 min | 0 of 35 | RTL, Icarus | yes |
@@ -253,60 +253,62 @@ Every row of the specification has its bench and figure and is met, and
 below, the comparator's memory of a large input step (design review R19),
 the long sine at ss_cold where the transistors and the model disagree
 (R34), the DAC1 gradient run (R21), the amplifier margins at the swing
-extremes (R23), and the model testbenches that still go through failed
-dynamic gmin stepping (R28).
+extremes (R23), and the DOUT pins, whose route load no testbench carries
+yet.
 
 CI runs every bench at every corner that its rows name. The clean-clone
-`.ci/run` of 2026-12-21 at commit 96f2ce3, with an empty HOME, passed in 81.0
-minutes of wall time on this machine's 8 cores and used 465 CPU minutes (the
+`.ci/run` of 2026-12-21 at commit 055ea08, with an empty HOME, passed in 67.9
+minutes of wall time on this machine's 8 cores and used 461 CPU minutes (the
 user and system time of every process that it waited for). The spec check of
-the modulator took 59.6 minutes and its three planted faults 19.9 minutes
-after it, with at most two runs side by side for most of that time. `make
-offsets` ran beside the last 14 minutes of the faults, on the cores that
-they left idle. The host was slower than on 2026-12-20: the dc testbench,
-which did not change but for 50 ns less run time, took 478 to 603 s a run
-against 272 to 371 s, 1.6 times as long. The table below gives the time of
-each run in this CI run, from its run folder. The trim, model, agree and
+the modulator took 55.7 minutes and its two planted faults 10.1 minutes
+after it, four runs side by side. The table below gives the time of each
+run in this CI run, from its run folder. The trim, model, agree and
 endtoend testbenches print their own CPU time. The budget column is the
 plan's.
 
 | Bench | Runs | Time a run | Total | Budget a run |
 |---|---|---|---|---|
-| trim (the real quantizer, code search and one bisection a comparator, KLU after the move) | 96 | 67 to 114 s of CPU | 136.7 min | 30 s |
-| dc (whole modulator from its operating point, 4.30 us, extracted first integrator) | 10 | 478 to 603 s | 90.4 min | 7 min |
-| agree (whole modulator over 7.3 us, block simulations, model) | 5 | 815 to 957 s of CPU | 74.2 min | 8 min |
-| model (block simulations with the two-path DAC check, then the model on five sines) | 10 | 225 to 300 s | 46.3 min | 2 min |
-| startup (bias, both integrators, quantizer, 22 DAC units, 6 us) | 5 | 416 to 476 s | 36.4 min | |
-| endtoend (controller in the loop, 303 cycles of the whole modulator) | 1 | 674 s of CPU | 11.2 min | 10 min |
-| flow (controller through the OpenROAD flow, one core) | 1 | 504 s | 8.4 min | |
-| qswitch, isolation, ota1, ota2, bias | 25 | 1 to 87 s | 19.2 min | |
-| dac_unit | 50 | 0.6 to 2.9 s | 1.2 min | |
-| controller, reset | 2 | 0.3 s | | |
-| planted faults (ten model runs, five ota1 runs, one controller run) | 16 | | 19.9 min of wall time | |
-| integrator1 configuration (DRC, LVS, extraction, ota1 and its fault) | 1 | about 62 s | 1.0 min | |
+| trim (the real quantizer, code search and one bisection a comparator, KLU after the move) | 96 | 80 to 113 s of CPU | 155.2 min | 30 s |
+| dc (whole modulator from its operating point, 4.30 us, extracted first integrator) | 10 | 458 to 565 s | 86.6 min | 7 min |
+| agree (whole modulator over 7.3 us, block simulations, model) | 5 | 794 to 957 s of CPU | 73.1 min | 8 min |
+| startup (bias, both integrators, quantizer, 22 DAC units, 6 us) | 5 | 405 to 444 s | 35.1 min | |
+| model (block simulations with the two-path DAC check, then the model on five sines) | 10 | 160 to 186 s of CPU | 29.0 min | 2 min |
+| endtoend (controller in the loop, 303 cycles of the whole modulator) | 1 | 841 s of CPU | 14.0 min | 10 min |
+| flow (controller through the OpenROAD flow, one core) | 1 | 543 s | 9.1 min | |
+| qswitch, isolation, ota1, ota2, bias | 25 | 2 to 89 s | 20.4 min | |
+| dac_unit | 50 | 0.7 to 2.1 s | 1.4 min | |
+| controller, reset | 2 | 0.4 s | | |
+| planted faults (ten model runs, one controller run) | 11 | | 10.1 min of wall time | |
+| integrator1 configuration (DRC, LVS, extraction, ota1 and its two faults) | 1 | about 82 s | 1.4 min | |
 
 CI misses the 270 CPU minutes and 45 minutes on 8 cores set for this stage,
 and on 2 cores it would take about 230 minutes, against the 120-minute limit
-of a CI run. Scaled by the dc testbench's 1.6 to the host of 2026-12-20, the
-same run would be about 290 CPU minutes. The changes of this stage moved
-each bench as follows, each against its own earlier run on a like host
-where one exists. The startup testbench ends at 6 us in place of 12.5 us,
-which halves it. KLU in the trim session after its move to the supply and
-temperature of the measurement saves about 10% of a trim run (54 runs of
-each kind on the same host under a like load, and two matched pairs run
-side by side at ss_cold, 125 C, 1.62 V), and all 96 runs give the
-same codes and switching points with and without it (the set without KLU,
-in the new compatibility mode, compared with this CI run).
-The model testbench now solves the DAC units twice and measures C1 and C2
-on the simulated netlist, which costs about half as much again, and the
-endtoend testbench adds one run. The faults ran with at most two runs side
-by side, so the planted model fault sets the tail of the run. The budget
-stands in `signoff/pending` with its figures. Three attempts were made before
-the model and the controller were added, and are recorded below. The best of
-them, the CI run of commit 4f2df3e, took 27.0 minutes and 207 CPU minutes
-without the model, agree, flow and controller benches and their two faults.
-The clean-clone CI of commit 6473be6, with them, took 45.0 minutes and 283
-CPU minutes.
+of a CI run. The host is slower than the one on which that budget was set:
+the trim runs of this CI run took 80 to 113 s, those of the same testbench in
+the CI run of commit 96f2ce3 earlier on the same day 67 to 114 s, and those
+of commit 6473be6 on 2026-12-20 44 to 80 s. The budget stands in
+`signoff/pending` with its figures. The attempts made at this stage:
+
+1. The CI run of commit 96f2ce3 took the startup testbench to 6 us and the
+   dc testbench to 4.30 us, and switched the trim session to KLU after its
+   move (about 10% of a trim run, and the same codes and switching points
+   in all 96 runs). With the endtoend testbench added it took 81.0 minutes
+   and 465 CPU minutes.
+2. The model's DAC and amplifier testbenches now solve their operating point
+   once and start every later point from it, so no point goes through failed
+   gmin stepping (design review R28). A model run fell from 225 to 300 s to
+   160 to 186 s. The OTA1 fault moved to the drawn integrator's
+   configuration, where its row is judged at three corners, so the model
+   fault runs four runs side by side in place of two, and the endtoend rows
+   lead the project's rows, so that run starts 7 minutes earlier. The CI run
+   of commit 055ea08 took 67.9 minutes and 461 CPU minutes, since its trim
+   runs took 18.5 CPU minutes more than those of the run before.
+
+Earlier, before the model and the controller were added, three attempts were
+recorded. The best of them, the CI run of commit 4f2df3e, took 27.0 minutes
+and 207 CPU minutes without the model, agree, flow and controller benches and
+their two faults. The clean-clone CI of commit 6473be6, with them, took 45.0
+minutes and 283 CPU minutes.
 
 1. qswitch took its on-resistance from a slow ramp in place of an 81-point DC
    sweep, and the dc window opened 2.5 us earlier with a 2 ns step limit. The
@@ -326,13 +328,16 @@ CPU minutes.
    testbenches, 33.9 minutes and 255 CPU minutes.
 
 A trim run needs 40 clock cycles of the whole quantizer (five for the code
-search, then one settling cycle and four decisions for each comparator), at
-0.8 to 1.8 s of CPU a cycle with eight runs side by side, plus about 7 s to
-read the netlist. Its 30 s budget would need half as many decisions or a
-cheaper decision cycle than this testbench has. The agree testbench needs two
-windows of 128 cycles of the whole modulator, 288 cycles at about 1.8 s each,
-so its 8 minutes would need a cheaper cycle too. Most of a model run is its
-block simulations, of which the trim search at its corner is half.
+search, then one settling cycle and four decisions for each comparator). In
+a single trim run at tt, 125 C and 1.62 V on this host the netlist took
+2.9 s, the code search with its operating point 22 s, the move with its first cycle 4 s and
+the 35 cycles of the switching points 63 s, about 88 time points a cycle,
+more than half of them within 1 ns after a clock edge. Its 30 s budget would need half as
+many decisions or a cheaper decision cycle than this testbench has. Dropping
+the settling cycle, once the comparator forgets a large input step (R19),
+saves a sixth. The agree testbench needs two windows of 128 cycles of the
+whole modulator, 288 cycles at about 2.5 to 3 s each in this CI run, so its
+8 minutes would need a cheaper cycle too.
 
 ## 5. Repository
 

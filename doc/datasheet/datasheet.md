@@ -146,7 +146,7 @@ seeds). The tt row is judged in CI (section 13).
 ## 5. Performance
 
 Every figure below comes from the `signoff run` of the clean-clone `.ci/run`
-of 2026-12-21 at commit 96f2ce3, at the five corners of section 3, unless a
+of 2026-12-21 at commit 055ea08, at the five corners of section 3, unless a
 row names another run. Each is the worst over those corners, and the corner
 is named. The view column says what was simulated. Extracted means the first
 integrator's layout extracted for capacitance with every other block as its
@@ -172,8 +172,8 @@ netlist at the same corner and seed.
 | comparator_offset | offset after trim, 8 seeds, tt, ss_cold, ff_hot, 1.62 V and 1.98 V, -40 C and 125 C | 12 mV | 7.5 mV (ss_cold, 125 C, 1.62 V) | schematic |
 | comparator_offset_stretch | the same, stretch | 8 mV | 7.5 mV | schematic |
 | dac1_unit_sigma | DAC1 unit current sigma, 50 seeds, tt | 0.15% | 0.069% | schematic |
-| model_sndr | peak SNDR over 625 kHz, 2 seeds a corner | 64 dB min | 66.8 dB (ss_cold, seed 1) | model |
-| model_dr_stretch | dynamic range over 625 kHz, stretch | 72 dB min | 74.1 dB (ss_hot, seed 1) | model |
+| model_sndr | peak SNDR over 625 kHz, 2 seeds a corner | 64 dB min | 68.5 dB (ss_cold, seed 1) | model |
+| model_dr_stretch | dynamic range over 625 kHz, stretch | 72 dB min | 74.1 dB (tt, seed 1) | model |
 | model_agreement | model against transistors, DC inputs of -1/2 and +1/2 of FS | 1% of FS | 0.15% (ss_cold, ss_hot) | model and extracted |
 | logic_bench | failures of the controller's self-checking testbench | 0 | 0 | RTL, Icarus |
 | logic_bench_checks | items compared by that testbench | 20 min | 323 | RTL, Icarus |
@@ -200,11 +200,11 @@ the triangular-weighted mean codes of the transistors and the model.
 
 | Corner | Peak SNDR | Peak at | DR | OTA1 swing | OTA2 swing | Transistors at -1/2, +1/2 | Model at -1/2, +1/2 | Agreement |
 |---|---|---|---|---|---|---|---|---|
-| tt | 70.1, 73.2 dB | -3, -1 dBFS | 74.9, 75.2 dB | 0.30, 0.36 V | 0.34, 0.42 V | -0.50062, +0.50185 | -0.50082, +0.50082 | 0.10% |
-| ss_cold | 66.8, 68.8 dB | -1, -1 dBFS | 74.7, 76.4 dB | 0.35, 0.35 V | 0.39, 0.39 V | -0.50817, +0.51058 | -0.50907, +0.50907 | 0.15% |
-| ss_hot | 68.4, 67.5 dB | -1, -1 dBFS | 74.1, 74.6 dB | 0.35, 0.35 V | 0.38, 0.39 V | -0.50048, +0.50268 | -0.50117, +0.50117 | 0.15% |
-| ff_cold | 72.5, 73.7 dB | -3, -3 dBFS | 77.7, 77.0 dB | 0.33, 0.34 V | 0.43, 0.45 V | -0.49979, +0.49986 | -0.49911, +0.49911 | 0.08% |
-| ff_hot | 72.8, 73.1 dB | -3, -1 dBFS | 75.2, 75.6 dB | 0.32, 0.39 V | 0.39, 0.50 V | -0.49650, +0.49753 | -0.49664, +0.49664 | 0.09% |
+| tt | 69.6, 73.2 dB | -3, -1 dBFS | 74.1, 75.4 dB | 0.30, 0.36 V | 0.34, 0.41 V | -0.50062, +0.50185 | -0.50082, +0.50082 | 0.10% |
+| ss_cold | 68.5, 68.8 dB | -1, -1 dBFS | 76.3, 76.1 dB | 0.34, 0.35 V | 0.38, 0.39 V | -0.50817, +0.51058 | -0.50907, +0.50907 | 0.15% |
+| ss_hot | 68.5, 68.8 dB | -1, -1 dBFS | 74.2, 76.2 dB | 0.35, 0.35 V | 0.38, 0.39 V | -0.50048, +0.50268 | -0.50117, +0.50117 | 0.15% |
+| ff_cold | 73.0, 72.5 dB | -3, -3 dBFS | 77.6, 77.2 dB | 0.34, 0.33 V | 0.46, 0.42 V | -0.49979, +0.49986 | -0.49918, +0.49897 | 0.09% |
+| ff_hot | 72.8, 73.3 dB | -3, -1 dBFS | 75.2, 75.9 dB | 0.32, 0.39 V | 0.39, 0.50 V | -0.49650, +0.49753 | -0.49664, +0.49664 | 0.09% |
 
 The plot below gives the error of the mean code against the ideal transfer,
 in percent of full scale, for the transistor points of the same CI run (dc
@@ -219,8 +219,9 @@ simulations.
 
 Each planted fault fails its row in the same run. A middle DAC1 unit with its
 source drawn 28 um wide in place of 31 um (schematic and layout alike) gives
-48.9 to 51.4 dB of peak SNDR over the ten model runs, against 64 dB. OTA1
-without its Miller capacitors gives -3.6 to -0.3 deg of phase margin. A
+48.8 to 51.3 dB of peak SNDR over the ten model runs, against 64 dB. OTA1
+without its Miller capacitors gives -3.5 to -0.8 deg of phase margin in the
+drawn integrator's configuration (tt, ss_cold, ff_hot). A
 controller that steps its codes down gives 87 failures. A layout patch that
 opens a DAC1 unit fails LVS in the drawn integrator's configuration.
 
@@ -472,26 +473,26 @@ modulator, and the drawn first integrator (DRC in the kit's KLayout deck and
 Magic's full rules, LVS in netgen, extraction). Four planted faults, each a
 patch applied to a copy of the project, must fail their rows.
 
-The clean-clone `.ci/run` of 2026-12-21 at commit 96f2ce3 passed with an
-empty HOME in 81.0 minutes of wall time on 8 cores and used 465 CPU minutes.
+The clean-clone `.ci/run` of 2026-12-21 at commit 055ea08 passed with an
+empty HOME in 67.9 minutes of wall time on 8 cores and used 461 CPU minutes.
 Both configurations end SIGNOFF PASS. The host was slower than on
-2026-12-20 (the unchanged dc testbench took 1.6 times as long). The table
-gives the CPU time of each testbench in that run.
+2026-12-20 (a trim run took 80 to 113 s, against 44 to 80 s then). The
+table gives the CPU time of each testbench in that run.
 
 | Testbench | Runs | CPU a run | Total |
 |---|---|---|---|
-| trim | 96 | 67 to 114 s | 136.7 min |
-| dc | 10 | 478 to 603 s | 90.4 min |
-| agree | 5 | 815 to 957 s | 74.2 min |
-| model | 10 | 225 to 300 s | 46.3 min |
-| startup | 5 | 416 to 476 s | 36.4 min |
-| endtoend | 1 | 674 s | 11.2 min |
-| flow | 1 | 504 s | 8.4 min |
-| qswitch, isolation, ota1, ota2, bias | 25 | 1 to 87 s | 19.2 min |
-| dac_unit | 50 | 0.6 to 2.9 s | 1.2 min |
-| controller, reset | 2 | 0.3 s | under 0.1 min |
-| planted faults | 16 | | 19.9 min of wall time |
-| integrator1 configuration | 1 | about 62 s | 1.0 min |
+| trim | 96 | 80 to 113 s | 155.2 min |
+| dc | 10 | 458 to 565 s | 86.6 min |
+| agree | 5 | 794 to 957 s | 73.1 min |
+| startup | 5 | 405 to 444 s | 35.1 min |
+| model | 10 | 160 to 186 s | 29.0 min |
+| endtoend | 1 | 841 s | 14.0 min |
+| flow | 1 | 543 s | 9.1 min |
+| qswitch, isolation, ota1, ota2, bias | 25 | 2 to 89 s | 20.4 min |
+| dac_unit | 50 | 0.7 to 2.1 s | 1.4 min |
+| controller, reset | 2 | 0.4 s | under 0.1 min |
+| planted faults of the modulator | 11 | | 10.1 min of wall time |
+| integrator1 configuration, with its two faults | 1 | about 82 s | 1.4 min |
 
 This misses the 270 CPU minutes and 45 minutes on 8 cores set for this
 stage, and on 2 cores the run would take about 230 minutes, over the
