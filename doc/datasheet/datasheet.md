@@ -319,7 +319,7 @@ The table lists each parameter with the simulation that sets it.
 
 | Parameter | Block simulation |
 |---|---|
-| DAC1, DAC2 and ELD unit currents | operating points of the bias block, both integrators and the DAC units, one unit turned at a time, with the seed's mismatch, then solved again in reverse from the railed amplifiers; the run fails when any unit differs between the two paths by more than 0.01% |
+| DAC1, DAC2 and ELD unit currents | operating points of the bias block, both integrators and the DAC units, one unit turned at a time, with the seed's mismatch, each started from an operating point solved by gmin stepping, then again from one solved by source stepping; the run fails when any unit differs between the two paths by more than 0.01% |
 | Rin | the same operating points, with a step at the input |
 | R2, Rs | the kit's devices at the corner, at DC |
 | C1, C2 | AC analysis at 1 MHz of each whole integrator of the simulated netlist (the extracted first integrator, with its plate-to-plate capacitance), virtual grounds held at VCM |
@@ -328,7 +328,7 @@ The table lists each parameter with the simulation that sets it.
 | Rs node capacitance, series switch delay | the same AC analysis at 100 MHz, OTA2 driving Rs into the quantizer with its clock low |
 | comparator offsets after trim | codes found as the controller finds them at 27 C and 1.8 V, then switching points at the run's supply and temperature, to 4 mV |
 | decision delay | the same transient, rising edge of the buffered clock (CLKI) to a comparator output |
-| DAC driver delay | transient of the clock buffer and DAC driver, rising edge of CLKI plus half a period to the switch lines, with an estimate of the comparators' load on CLKI |
+| DAC driver delay | transient of the clock buffer and DAC driver over two cycles of input, rising edge of CLKI plus half a period to the later edge of every switch line, with an estimate of the comparators' load on CLKI and of the units' load on each line |
 | input noise | `.noise` of the same loop filter at the first integrator's output, integrated from 1 kHz to 625 kHz |
 
 ngspice's devices are silent in transient, so the thermal and flicker noise
