@@ -249,12 +249,13 @@ failing item is on the pending list in `signoff/pending`.
 
 Every row of the specification has its bench and figure and is met, and
 `signoff run` ends SIGNOFF PASS on both configurations. CI prints
-`signoff/pending`, which holds six rows of the project's own: the CI budget
+`signoff/pending`, which holds seven rows of the project's own: the CI budget
 below, the comparator's memory of a large input step (design review R19),
 the long sine at ss_cold where the transistors and the model disagree
-(R34), the DAC1 gradient run (R21), the amplifier margins at the swing
-extremes (R23), and the DOUT pins, whose route load no testbench carries
-yet.
+(R34), the model's DAC switching, which is late and lacks the units'
+unequal turn-on and turn-off (R34), the DAC1 gradient run (R21), the
+amplifier margins at the swing extremes (R23), and the DOUT pins, whose
+route load no testbench carries yet.
 
 CI runs every bench at every corner that its rows name. The clean-clone
 `.ci/run` of 2026-12-21 at commit 055ea08, with an empty HOME, passed in 67.9
