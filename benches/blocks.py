@@ -117,6 +117,9 @@ def solve_points(folder, name, circuit, points):
     """
     control = [".control", "set num_threads=1", "option numdgt=12"]
     for point, lines in points.items():
+        printed = os.path.join(folder, f"{name}_{point}.txt")
+        if os.path.exists(printed):
+            os.remove(printed)
         control += [*lines, "op", f"print all > {name}_{point}.txt"]
     run_ngspice(folder, name, "\n".join(circuit + control + [".endc", ".end"]) + "\n")
     paths = []
@@ -644,7 +647,8 @@ def quantizer_figures(steps, rs_ohm):
 # DAC driver delay
 # ------------------------------------------------------------------------------
 # Each switch line carries 25 fF of wire and, as an estimate, 75 fF of the
-# gates of its 21 units. CMP0 rises at 5 ns and 55 ns and falls at 30 ns and
+# gates of its three units (one each of DAC1, DAC2 and the ELD DAC). Runs of
+# the driver with the real units put this load about three times too high. CMP0 rises at 5 ns and 55 ns and falls at 30 ns and
 # 80 ns, well before the falling edges that retime it. Two cycles of input
 # are needed because the retiming flop may start with its output high, and
 # then only the second cycle moves every line both ways. The delay is taken

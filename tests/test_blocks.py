@@ -201,6 +201,13 @@ def test_solved_points_start_a_divider_at_each_of_its_settings(tmp_path):
     assert open(high).read().splitlines() == [".nodeset v(a)=2", ".nodeset v(b)=1.5"]
 
 
+def test_solved_points_never_read_an_earlier_print(tmp_path):
+    (tmp_path / "divider_low.txt").write_text("a = 1.0\nb = 0.75\n")
+    with pytest.raises(blocks.BlockError):
+        blocks.solve_points(str(tmp_path), "divider", ["divider", "v1 a 0 1.0", "r1 a b 1k", "r2 b 0 3k", ""],
+                            {"low": ["quit"]})
+
+
 def test_solved_points_fail_when_a_point_is_not_solved(tmp_path):
     with pytest.raises(blocks.BlockError):
         blocks.solve_points(str(tmp_path), "divider", ["divider", "v1 a 0 1.0", "r1 a b 1k", ""],
