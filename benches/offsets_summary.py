@@ -11,8 +11,6 @@ import numpy as np
 
 from trim import COMPARATORS, FAILED_MV, REPORT_ROWS as ROWS
 
-TRIM_RANGE_MV = 40.0
-
 
 class SummaryError(Exception):
     pass
@@ -62,7 +60,6 @@ def summary(reports):
         "never_flipped": int(np.sum(np.isnan(untrimmed)) + np.sum(np.isnan(trimmed))),
         "untrimmed_sigma_mv": sigma,
         "untrimmed_worst_mv": worst(untrimmed),
-        "trim_range_sigmas": TRIM_RANGE_MV / sigma,
         "trimmed_worst_mv": worst(trimmed),
         "flagged": flagged,
     }

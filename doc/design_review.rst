@@ -14,9 +14,10 @@ transistor runs added R10. A review of the first transistor netlist, its cells
 and testbenches, added R11 to R17, and the repaired testbenches and the
 crossed-corner run added R18 and R19. A review of the model, the controller
 and the drawn first integrator, which ran the model beside an independent
-behavioural loop, added R20 to R28 and R34. Every finding below has a test or
-run in the project that covers it, except R21, R23 and R34, which stand open
-with their reasons until the circuit work that fixes them.
+behavioural loop, added R20 to R28 and R34, and R35 came later. Every
+finding below has a test or run in the project that covers it, except R21,
+R23 and R34, which stand open with their reasons until the circuit work that
+fixes them, and R35, which changed the documents only.
 
 2. Findings
 ===========
@@ -364,3 +365,9 @@ or run that covers it.
        views.
      - Open: ``make longsine`` at tt and ss_cold, SNDR within 1.5 dB and
        second and third harmonics within 6 dB of the model.
+   * - R35
+     - The datasheet and README gave the trim range and step of ff for every
+       corner, no clock duty cycle, and a decision time without its condition.
+     - low
+     - Text narrowed; 50% duty stated.
+     - None; documents only.

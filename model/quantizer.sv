@@ -45,7 +45,7 @@ module quantizer #(
         return (k - 3) * lsb_v;
     endfunction
 
-    // Code 0 is -40 mV. HALF adds half a step, so code 7 with HALF is zero.
+    // Code 0 is -7.5 steps. HALF adds half a step, so code 7 with HALF is zero.
     function automatic real trim_v(input int k);
         return (trim[4*k +: 4] - 7.5 + (half ? 0.5 : 0.0)) * TRIM_STEP_V;
     endfunction

@@ -37,7 +37,6 @@ def test_sigma_and_worst_of_known_offsets():
     figures = offsets_summary.summary([first, second])
     assert figures["comparators"] == 14
     assert figures["untrimmed_sigma_mv"] == pytest.approx(10 * np.sqrt(14 / 13))
-    assert figures["trim_range_sigmas"] == pytest.approx(40 / figures["untrimmed_sigma_mv"])
     assert figures["trimmed_worst_mv"] == pytest.approx(3.0)
     assert figures["untrimmed_worst_mv"] == pytest.approx(10.0)
 

@@ -25,7 +25,7 @@ import waveform  # noqa: E402
 LIMITS_FILE   = os.path.join(ROOT, "signoff", "modulator.limits.toml")
 SNDR_SPEC     = "model_sndr"
 OFFSET_SPEC   = "comparator_offset"
-TRIM_RANGE_MV = offsets_summary.TRIM_RANGE_MV
+OFFSET_AXIS_MV = 50.0                # offset plot, either side of zero
 BAND_HZ       = 625e3
 CORNER_RC     = (0.73, 1.35)         # RC scale over the process and temperature corners
 DC_INPUTS     = np.round(np.arange(-0.9, 0.9 + 1e-9, 0.05), 2)
@@ -365,14 +365,12 @@ def draw_offsets(plt, untrimmed, trimmed, limit_mv, folder):
         x = comparators[np.newaxis, :] + shift + spread
         axes.plot(x.ravel(), values.ravel(), marker, color=color, markersize=4, alpha=0.7,
                   linestyle="none", label=f"{name}, {len(values)} runs")
-    for level, style, name in ((limit_mv, "--", f"limit ±{limit_mv:g} mV"),
-                               (TRIM_RANGE_MV, ":", f"trim range ±{TRIM_RANGE_MV:g} mV")):
-        axes.axhline(level, color="C3", linestyle=style, label=name)
-        axes.axhline(-level, color="C3", linestyle=style)
+    axes.axhline(limit_mv, color="C3", linestyle="--", label=f"limit ±{limit_mv:g} mV")
+    axes.axhline(-limit_mv, color="C3", linestyle="--")
     axes.set_xticks(comparators)
     axes.set_xlabel("Comparator")
     axes.set_ylabel("Offset (mV)")
-    axes.set_ylim(-1.25 * TRIM_RANGE_MV, 1.25 * TRIM_RANGE_MV)
+    axes.set_ylim(-OFFSET_AXIS_MV, OFFSET_AXIS_MV)
     axes.legend(loc="upper left", ncol=2, fontsize=9)
     return save(plt, figure, folder, "offsets.png")
 

@@ -6,7 +6,8 @@ microcontroller on SKY130. It converts a 625 kHz band at a 40 MHz clock with a
 1.98 V and from -40 C to 125 C. The continuous-time loop filters aliases
 around multiples of the clock, so the input needs no anti-alias filter of its
 own. Each comparator's offset is trimmed inside its regeneration latch by two
-transistors whose gates step under a 4-bit code across +-40 mV.
+transistors whose gates step under a 4-bit code, across an input-referred
+range that is widest at the ff corner and narrower at tt and ss.
 
 The circuit is hand-written SPICE on the kit's 1.8 V MOS, cap_mim_m3_1 and
 res_high_po, one block a file in `cells/`. Every block is transistors. The
@@ -110,9 +111,11 @@ own first sample draws (checked on one transistor for seeds 1 and 2).
 The same run gives these figures that no row holds. The series switches add
 35 to 333 ps from the Rs node to the comparator inputs (ss_cold the slowest),
 and a comparator decides within 1.28 ns of the rising clock edge at the CLK
-pin (ss_hot). Both integrators swing at most 0.22 V and 0.35 V a side from
-VCM while converting +-1/4 of full scale (ff_cold). The offsets after trim are
-read to 1 mV, the midpoint of the last bisection step.
+pin (ss_hot) for an input 10 mV from its threshold with 5 fF on CMP;
+decisions nearer balance, or with the pin loaded, take longer. Both
+integrators swing at most 0.22 V and 0.35 V a side from VCM while converting
++-1/4 of full scale (ff_cold). The offsets after trim are read to 1 mV, the
+midpoint of the last bisection step.
 
 The dc testbench starts from the operating point with the clock low, so the
 bias is settled and the integrators may rest at a rail. At ss_cold only
@@ -176,13 +179,12 @@ ss_cold and ff_hot, 1.62 V and -40 C, schematic). Its run of 2026-12-21 at
 commit 16817bd runs the trim session in the compatibility mode of signoff's
 decks, so each seed now draws the same mismatch as in every other testbench
 (design review R27). It gives an untrimmed sigma of 8.5 mV over 168
-comparators, so the +-40 mV trim range covers 4.7 sigma. The worst untrimmed
-offset is 21.5 mV, no comparator was flagged, and after trim the same runs
-leave at most 5.5 mV. The run of 2026-12-20 without that mode gave 7.5 mV,
-19.5 mV and 5.5 mV. In CI the worst offset after trim moved from 6.5 mV
-(ff_hot, 125 C, 1.62 V) to 7.5 mV (ss_cold, 125 C, 1.62 V, seed 3), within
-the 8 mV stretch row. The table below gives each comparator's figures over
-the 24 runs.
+comparators. The worst untrimmed offset is 21.5 mV, no comparator was
+flagged, and after trim the same runs leave at most 5.5 mV. The run of
+2026-12-20 without that mode gave 7.5 mV, 19.5 mV and 5.5 mV. In CI the
+worst offset after trim moved from 6.5 mV (ff_hot, 125 C, 1.62 V) to 7.5 mV
+(ss_cold, 125 C, 1.62 V, seed 3), within the 8 mV stretch row. The table
+below gives each comparator's figures over the 24 runs.
 
 | Comparator | Untrimmed mean | Untrimmed sigma | Worst after trim |
 |---|---|---|---|

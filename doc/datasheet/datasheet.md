@@ -15,10 +15,11 @@ continuous-time common-mode feedback. The seven comparators of the flash
 quantizer each have a degenerated preamplifier near 0 dB gain and a
 regeneration latch whose offset is trimmed by two transistors beside the latch
 input pair. Their gate voltages come from a 4-bit res_high_po R-2R ladder per
-comparator, over +-40 mV of input-referred offset. The thermometer code is
-retimed on the falling clock edge, half a cycle after the decision, and drives
-three NRZ current-steering DACs: DAC1 into the first integrator, DAC2 into the
-second and an excess-loop-delay DAC into the quantizer input. A bias block
+comparator, over an input-referred range that is widest at the ff corner and
+narrower at tt and ss. The thermometer code is retimed on the falling clock
+edge, half a cycle after the decision, and drives three NRZ current-steering
+DACs: DAC1 into the first integrator, DAC2 into the second and an
+excess-loop-delay DAC into the quantizer input. A bias block
 forces VREFP - VREFN across a res_high_po resistor and mirrors that current
 into every DAC, so full scale tracks the input resistors.
 
@@ -47,10 +48,10 @@ The analog macro `modulator` has the pins below.
 | VDD, VSS | supply | 1.62 V to 1.98 V |
 | VREFP, VREFN | input | reference, 1.4 V and 0.4 V; VREFP - VREFN sets full scale |
 | INP, INN | input | differential input, common mode at VCM |
-| CLK | input | 40 MHz clock; the quantizer decides on the rising edge |
+| CLK | input | 40 MHz clock at 50% duty; the quantizer decides on the rising edge and the DACs switch on the falling edge, so the high time sets the loop delay |
 | TEST | input | high: TEST series switches open, comparator inputs tied to VCM, DAC code held at +1/7 |
 | HALF | input | adds half a trim step, during the search only |
-| TRIM<27:0> | input | trim code of comparator k on TRIM<4k+3:4k>; code 0 is -40 mV, 5.3 mV a step |
+| TRIM<27:0> | input | trim code of comparator k on TRIM<4k+3:4k>; code 0 gives the most negative correction and code 15 the most positive, in equal steps that are largest at ff and smallest at ss |
 | CMP<6:0> | output | comparator outputs, thermometer, CMP0 at the lowest threshold |
 | DOUT<6:0> | output | thermometer code retimed on the falling edge, which drives the DACs |
 | VCM | output | ladder midpoint, 0.9 V, the common mode of input, integrators and comparators |
@@ -82,7 +83,7 @@ The figures of this datasheet hold under the conditions below.
 | temperature | -40 C to 125 C, 27 C typical |
 | reference | VREFP = 1.4 V, VREFN = 0.4 V, from a source of 10 Ohm and 100 pF |
 | input | +-1 V differential full scale (VREFP - VREFN), common mode 0.9 V, driven through 100 Ohm a side |
-| clock | 40 MHz, 200 ps edges |
+| clock | 40 MHz, 50% duty cycle, 200 ps edges |
 | signal band | 625 kHz |
 
 The five sign-off corners are listed below.
@@ -116,8 +117,8 @@ All seven codes step together from 0. A comparator's code freezes at its first
 decision of 1. One already at 1 with code 0 (offset below the range) keeps
 code 0 and one still at 0 with code 15 (above the range) keeps code 15, and
 both set their flag bit and flag. With half high during the search the code
-kept is the nearest one, so the residue is within half a step (2.7 mV) once
-half falls. The frame on sout idles low, starts with a 1, and then carries
+kept is the nearest one, so the residue is within half a step once half
+falls. The frame on sout idles low, starts with a 1, and then carries
 comparator 0 to 6, each as its 4-bit code MSB first followed by its flag bit,
 one bit a clock. done rises on the clock after the last bit and stays high
 while test is high, and the codes found drive trim. With test low, trim
@@ -233,11 +234,13 @@ testbench with its untrimmed search added, on the real quantizer cell
 1.62 V and -40 C, with codes found at 27 C and 1.8 V. Its run of 2026-12-21
 at commit 16817bd runs the trim session in the compatibility mode of
 signoff's decks, so each seed draws the same mismatch as in every other
-testbench. The untrimmed sigma over 168 comparators is 8.5 mV, so the
-+-40 mV trim range covers 4.7 sigma. The worst untrimmed offset is 21.5 mV,
-no comparator was flagged, and after trim the same runs leave at most
-5.5 mV. The table gives each comparator's figures over the 24 runs, and
-`offsets.png` plots every run.
+testbench. The untrimmed sigma over 168 comparators is 8.5 mV. The worst
+untrimmed offset is 21.5 mV, no comparator was flagged, and after trim the
+same runs leave at most 5.5 mV. The table gives each comparator's figures
+over the 24 runs. A second run of 2026-12-21 at commit 9e337cb, whose trim
+testbench and cells are those of 16817bd, gave the same table to 0.01 mV in
+1228 CPU seconds (2.8 minutes on 8 cores), and `offsets.png` plots its every
+run.
 
 | Comparator | Threshold | Untrimmed mean | Untrimmed sigma | Worst after trim |
 |---|---|---|---|---|
