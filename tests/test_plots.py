@@ -153,6 +153,16 @@ def test_missing_or_unmeasured_offsets_fail(tmp_path):
         plots.read_offsets(str(tmp_path))
 
 
+def test_offset_axis_holds_every_point_on_either_side():
+    small = np.array([[-19.46, 2.0], [3.0, 4.0]])
+    assert plots.offset_axis_mv(small, small / 4, 12) == plots.OFFSET_AXIS_MV
+    far = np.array([[70.0, 2.0], [3.0, -4.0]])
+    assert plots.offset_axis_mv(far, small, 12) == pytest.approx(77.0)
+    assert plots.offset_axis_mv(-far, small, 12) == pytest.approx(77.0)
+    assert plots.offset_axis_mv(small, -far, 12) == pytest.approx(77.0)
+    assert plots.offset_axis_mv(small, small, 60) == pytest.approx(66.0)
+
+
 def test_limits_come_from_their_specs(tmp_path):
     limits = tmp_path / "limits.toml"
     limits.write_text('[[spec]]\nname = "model_sndr"\nmin = 64\n\n[[spec]]\nname = "comparator_offset"\nmax = 12\n')

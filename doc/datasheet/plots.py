@@ -25,7 +25,7 @@ import waveform  # noqa: E402
 LIMITS_FILE   = os.path.join(ROOT, "signoff", "modulator.limits.toml")
 SNDR_SPEC     = "model_sndr"
 OFFSET_SPEC   = "comparator_offset"
-OFFSET_AXIS_MV = 50.0                # offset plot, either side of zero
+OFFSET_AXIS_MV = 50.0                # offset plot, either side of zero, unless a point lies further out
 BAND_HZ       = 625e3
 CORNER_RC     = (0.73, 1.35)         # RC scale over the process and temperature corners
 DC_INPUTS     = np.round(np.arange(-0.9, 0.9 + 1e-9, 0.05), 2)
@@ -355,6 +355,13 @@ def draw_transfer(plt, levels, model_means, dc_points, agree_points, folder):
     return save(plt, figure, folder, "dc_transfer.png")
 
 
+def offset_axis_mv(untrimmed, trimmed, limit_mv):
+    """Half height of the offset plot: OFFSET_AXIS_MV, or more so that no
+    offset and neither limit line falls outside it."""
+    furthest = max(np.max(np.abs(untrimmed)), np.max(np.abs(trimmed)), abs(limit_mv))
+    return max(OFFSET_AXIS_MV, 1.1 * float(furthest))
+
+
 def draw_offsets(plt, untrimmed, trimmed, limit_mv, folder):
     figure, axes = new_axes(plt)
     comparators = np.arange(untrimmed.shape[1])
@@ -370,7 +377,8 @@ def draw_offsets(plt, untrimmed, trimmed, limit_mv, folder):
     axes.set_xticks(comparators)
     axes.set_xlabel("Comparator")
     axes.set_ylabel("Offset (mV)")
-    axes.set_ylim(-OFFSET_AXIS_MV, OFFSET_AXIS_MV)
+    half_height = offset_axis_mv(untrimmed, trimmed, limit_mv)
+    axes.set_ylim(-half_height, half_height)
     axes.legend(loc="upper left", ncol=2, fontsize=9)
     return save(plt, figure, folder, "offsets.png")
 
