@@ -119,7 +119,9 @@ def tap(drawing, kind, x, y1, y2):
     drawing.box("tap", x, y1, x + 0.3, y2)
     drawing.column("licon", x + 0.15, y1 + 0.2, y2 - 0.12, 0.17, 0.5)
     drawing.box("li", x + 0.065, y1, x + 0.235, y2 - 0.05)
-    drawing.box("psdm" if kind == "n" else "nsdm", x - 0.125, y1, x + 0.425, y2 + 0.125)
+    # implant 0.125 um past the tap on all four sides (the kit's psd.5 and nsd.5), also
+    # where the tap stands on a row's tap strip and where it ends free
+    drawing.box("psdm" if kind == "n" else "nsdm", x - 0.125, y1 - 0.125, x + 0.425, y2 + 0.125)
 
 
 def implants(drawing, x1, y1, x2, y2):

@@ -128,7 +128,11 @@ The drawn first integrator (`signoff run signoff/integrator1.toml` in the same
 CI run) passes DRC in the kit's KLayout deck and Magic's full rules, matches
 its schematic in netgen, and meets ota1_pm at tt, ss_cold and ff_hot. It is
 333.9 um by 419.4 um (0.140 mm2). Its picture is `doc/datasheet/integrator1_layout.png`,
-made by `layout/picture.py`.
+made by `layout/picture.py`. Neither of those DRC decks reports an nsdm or psdm
+edge drawn on a diffusion's or tap's own edge, so `layout/implants.py` checks
+that each implant lies 0.125 um past every diffusion and tap it dopes, except
+at a butting edge (the kit's psd.5 and nsd.5 rules); the unit tests run it on
+the drawn integrator and fail on any miss.
 
 The whole modulator was also run under mismatch at tt outside CI
 (`make mismatch` of 2026-12-20 on the cells and dc testbench of commit
@@ -241,7 +245,7 @@ failing item is on the pending list in `signoff/pending`.
 | ngspice 45 with libngspice | all simulations (the trim bench drives the shared library) |
 | SKY130 kit (sky130A under `$PDK_ROOT`) | device models |
 | Python 3 with numpy, scipy and pytest | bench post-processing and unit tests |
-| KLayout's Python module (`$PYTHON_EXE`, or the klayout package) | the layout script |
+| KLayout's Python module (`$PYTHON_EXE`, or the klayout package) | the layout script; for `python3` too, the implant check and its unit tests |
 | Magic and Netgen | DRC, extraction and LVS inside `signoff` |
 | Icarus Verilog 13 | the loop model, the controller's testbenches |
 | Yosys with read_slang, OpenROAD and its flow scripts (`$FLOW_HOME`) | the controller's flow on sky130hd |
@@ -350,7 +354,7 @@ whole modulator, 288 cycles at about 2.5 to 3 s each in this CI run, so its
 | `model/` | the real-number model of the loop, one module a block |
 | `logic/` | the test controller and its testbenches |
 | `flow/` | the controller's OpenROAD settings, constraints and timing script |
-| `layout/` | the placement script of the drawn first integrator and its picture script |
+| `layout/` | the placement script of the drawn first integrator, its implant check and its picture script |
 | `benches/` | ngspice testbenches and their Python measurement scripts |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `sweeps/` | configurations of the crossed-corner, mismatch, offset and power runs |

@@ -473,7 +473,9 @@ that its rows name and judges each figure against the specification's limit.
 `.ci/run` installs what the tests use, runs the unit tests of the
 measurement scripts, and then `signoff run` on both configurations: the
 modulator, and the drawn first integrator (DRC in the kit's KLayout deck and
-Magic's full rules, LVS in netgen, extraction). Four planted faults, each a
+Magic's full rules, LVS in netgen, extraction). The unit tests also check
+that the drawn integrator's nsdm and psdm lie 0.125 um past every diffusion and
+tap; neither DRC deck reports an implant edge drawn on a tap's own edge. Four planted faults, each a
 patch applied to a copy of the project, must fail their rows.
 
 The clean-clone `.ci/run` of 2026-12-21 at commit 055ea08 passed with an
