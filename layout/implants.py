@@ -7,6 +7,8 @@
 # KLayout deck and Magic's full rules) reported an implant edge drawn on a
 # tap's own edge, so this check stands in for that rule.
 #
+# A diffusion or tap under neither implant is a miss too.
+#
 # The halo is square at convex corners, which asks a little more than the
 # rule's euclidean 0.125 um there; the drawn devices are rectangles whose
 # implant is a rectangle 0.125 um larger on every side.
@@ -18,8 +20,10 @@ import sys
 
 import klayout.db as db
 
+from integrator1 import LAYERS
+
 ENCLOSURE_NM = 125
-LAYERS = {"diff": (65, 20), "tap": (65, 44), "nsdm": (93, 44), "psdm": (94, 20)}
+CHECKED = ("diff", "tap", "nsdm", "psdm")
 
 
 class LayoutError(Exception):
@@ -42,10 +46,15 @@ def misses(gds):
         raise LayoutError(f"{gds}: cannot be read: {error}") from error
     if len(layout.top_cells()) != 1:
         raise LayoutError(f"{gds}: needs one top cell, has {len(layout.top_cells())}")
-    shapes = {name: region(layout, name) for name in LAYERS}
+    shapes = {name: region(layout, name) for name in CHECKED}
     if shapes["diff"].is_empty() and shapes["tap"].is_empty():
         raise LayoutError(f"{gds}: holds no diffusion or tap")
     found = []
+    doped = shapes["nsdm"] + shapes["psdm"]
+    for name in ("diff", "tap"):
+        for polygon in (shapes[name] - doped).each():
+            box = polygon.bbox()
+            found.append((name, "none", tuple(v * layout.dbu for v in (box.left, box.bottom, box.right, box.top))))
     for name, partner in (("diff", "tap"), ("tap", "diff")):
         for implant in ("nsdm", "psdm"):
             doped = shapes[name] & shapes[implant]
@@ -69,8 +78,8 @@ def main(argv):
         print(f"implants: {error}", file=sys.stderr)
         return 2
     for name, implant, box in found:
-        print(f"{implant} enclosure of {name} under 0.125 um at "
-              f"({box[0]:.3f}, {box[1]:.3f}) to ({box[2]:.3f}, {box[3]:.3f})")
+        what = f"{name} under no implant" if implant == "none" else f"{implant} enclosure of {name} under 0.125 um"
+        print(f"{what} at ({box[0]:.3f}, {box[1]:.3f}) to ({box[2]:.3f}, {box[3]:.3f})")
     print(f"implants: {len(found)} miss{'es' if len(found) != 1 else ''} in {argv[1]}")
     return 1 if found else 0
 

@@ -61,6 +61,12 @@ def test_short_nsdm_on_diffusion_is_named(tmp_path):
     assert [found[:2] for found in implants.misses(gds)] == [("diff", "nsdm")]
 
 
+def test_diffusion_under_no_implant_is_a_miss(tmp_path):
+    gds = write(tmp_path / "a.gds", [("diff", 0, 0, 1, 1), ("tap", 2, 0, 2.3, 1),
+                                     ("psdm", 1.875, -0.125, 2.425, 1.125)])
+    assert implants.misses(gds) == [("diff", "none", pytest.approx((0.0, 0.0, 1.0, 1.0)))]
+
+
 def test_butting_edge_needs_no_enclosure(tmp_path):
     # n+ diffusion butting a p+ tap, each implant ending on the shared edge
     gds = write(tmp_path / "a.gds", [("diff", 0, 0, 1, 1), ("nsdm", -0.125, -0.125, 1, 1.125),

@@ -131,7 +131,8 @@ its schematic in netgen, and meets ota1_pm at tt, ss_cold and ff_hot. It is
 made by `layout/picture.py`. Neither of those DRC decks reports an nsdm or psdm
 edge drawn on a diffusion's or tap's own edge, so `layout/implants.py` checks
 that each implant lies 0.125 um past every diffusion and tap it dopes, except
-at a butting edge (the kit's psd.5 and nsd.5 rules); the unit tests run it on
+at a butting edge (the kit's psd.5 and nsd.5 rules), and that none lies under
+neither implant; the unit tests run it on
 the drawn integrator and fail on any miss.
 
 The whole modulator was also run under mismatch at tt outside CI
